@@ -1,0 +1,60 @@
+* giecol bias-observe: input-short, bias-observe and normal rows; the bus against the OTA's own bias
+.include $ROOT/ip/giecol.sp
+
+* DUT
+xdut vdd 0 inp inn vcm ibias rst tm0 tm1 outp outn tbusp tbusn giecol
+
+* SUPPLY AND BENCH REFERENCES
+vdd vdd 0 {vdd}
+vvcm vcmsrc 0 0.4
+rvcm vcmsrc vcm 100
+iib ibias 0 10u
+rib ibias 0 10meg
+
+* PIXEL AT ITS RESET LEVEL
+vsp sp 0 0.4
+vsn sn 0 0.4
+rsp sp inp 2k
+rsn sn inn 2k
+
+* MODES 01, 10, 00, EACH LOADED AT A RISING EDGE OF RST
+vrst rst 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0 300n 0 301n {vdd} 400n {vdd} 401n 0
++ 700n 0 701n {vdd} 800n {vdd} 801n 0)
+vtm0 tm0 0 pwl(0 {vdd} 250n {vdd} 251n 0)
+vtm1 tm1 0 pwl(0 0 250n 0 251n {vdd} 650n {vdd} 651n 0)
+
+* LOADS
+xclp outp 0 cap_cmim w=36.51u l=36.51u
+xcln outn 0 cap_cmim w=36.51u l=36.51u
+cbp tbusp 0 10p
+cbn tbusn 0 10p
+
+.options method=gear reltol=1e-4
+.save v(tbusp) v(tbusn) v(xdut.vbp) v(xdut.xota.vda) v(xdut.xota.vdb)
+
+.control
+set num_threads=1
+tran 0.5n 1000n 0 2n
+
+* bus against the OTA in bias-observe mode
+meas tran bus_p avg v(tbusp) from=680n to=700n
+meas tran bus_n avg v(tbusn) from=680n to=700n
+meas tran vbp_ota avg v(xdut.vbp) from=680n to=700n
+meas tran vda_ota avg v(xdut.xota.vda) from=680n to=700n
+meas tran vdb_ota avg v(xdut.xota.vdb) from=680n to=700n
+let vd_ota = (vda_ota + vdb_ota)/2
+let vbp_err = 1000*abs(bus_p - vbp_ota)
+let vd_err = 1000*abs(bus_n - vd_ota)
+echo "bus_vbp_err_mv = $&vbp_err"
+echo "bus_vd_err_mv = $&vd_err"
+
+* vbp kept off the bus through every mode change
+meas tran vbp_ref avg v(xdut.vbp) from=200n to=250n
+meas tran vbp_hi max v(xdut.vbp) from=250n to=1000n
+meas tran vbp_lo min v(xdut.vbp) from=250n to=1000n
+let kick_hi = abs(vbp_hi - vbp_ref)
+let kick_lo = abs(vbp_lo - vbp_ref)
+let kick = 500*(kick_hi + kick_lo + abs(kick_hi - kick_lo))
+echo "vbp_kick_mv = $&kick"
+.endc
+.end

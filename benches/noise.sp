@@ -1,0 +1,66 @@
+* giecol input-referred noise in the amplify phase, source resistors noiseless
+
+* The blocks are wired as the top level wires them. The only bench elements between
+* blocks are a 1 Tohm noiseless bleed across each Cf, which gives the summing nodes the
+* amplify-phase operating point, and the mode flops are set to normal by .nodeset.
+
+* BLOCKS
+xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
+xota vdd 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
+xcmfb vdd 0 outp outn vcm vbp vcmfb giecol_cmfb
+xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
++ input_on input_on_b short short_b giecol_fbnet
+xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux
+xctrl vdd 0 rst tm0 tm1 reset reset_b pedestal pedestal_b input_on input_on_b short short_b
++ bus_out bus_out_b bus_bias bus_bias_b giecol_ctrl
+rbleedp cinp outn 1e12 noisy=0
+rbleedn cinn outp 1e12 noisy=0
+.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.q1)=0 v(xctrl.q1_n)={vdd}
+
+* SUPPLY, REFERENCES, PIXEL AND LOADS
+vdd vdd 0 {vdd}
+vvcm vcmsrc 0 0.4
+rvcm vcmsrc vcm 100
+iib ibias 0 10u
+rib ibias 0 10meg
+vpix pix 0 0.4
+vsig sp pix dc 0 ac 1
+rsp sp inp 2k noisy=0
+rsn pix inn 2k noisy=0
+vrst rst 0 0
+vtm0 tm0 0 0
+vtm1 tm1 0 0
+xclp outp 0 cap_cmim w=36.51u l=36.51u
+xcln outn 0 cap_cmim w=36.51u l=36.51u
+cbp tbusp 0 10p
+cbn tbusn 0 10p
+
+.control
+set num_threads=1
+
+* OPERATING POINT CHECK
+* Summing nodes within 10 mV of the outputs they face, every switch control within 5 % of a rail.
+define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
+op
+let vs = v(vdd)
+set vsup = $&vs
+let bad = (abs(v(cinp) - v(outn)) gt 0.01) + (abs(v(cinn) - v(outp)) gt 0.01)
+let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
+let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
+let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
+let bad = bad + (v(input_on) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
+echo "op_faults = $&bad"
+if bad gt 0
+  echo "operating point check failed, no noise written"
+  quit 1
+end
+
+* SPECTRUM
+noise v(outp,outn) vsig dec 20 1k 10meg
+write noise.raw inoise_spectrum onoise_spectrum
+
+* PER-DEVICE LISTING AT 100 KHZ
+noise v(outp,outn) vsig lin 1 100k 100k
+print all > noise_devices.txt
+.endc
+.end

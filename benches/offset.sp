@@ -1,0 +1,39 @@
+* giecol offset: a normal row, then an input-short row read on the test bus
+.include $ROOT/ip/giecol.sp
+
+* DUT
+xdut vdd 0 inp inn vcm ibias rst tm0 tm1 outp outn tbusp tbusn giecol
+
+* SUPPLY AND BENCH REFERENCES
+vdd vdd 0 {vdd}
+vvcm vcmsrc 0 0.4
+rvcm vcmsrc vcm 100
+iib ibias 0 10u
+rib ibias 0 10meg
+
+* PIXEL AT ITS RESET LEVEL
+vsp sp 0 0.4
+vsn sn 0 0.4
+rsp sp inp 2k
+rsn sn inn 2k
+
+* NORMAL ROW, THEN INPUT-SHORT ROW
+vrst rst 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0 400n 0 401n {vdd} 500n {vdd} 501n 0)
+vtm0 tm0 0 pwl(0 0 350n 0 351n {vdd})
+vtm1 tm1 0 0
+
+* LOADS
+xclp outp 0 cap_cmim w=36.51u l=36.51u
+xcln outn 0 cap_cmim w=36.51u l=36.51u
+cbp tbusp 0 10p
+cbn tbusn 0 10p
+
+.options method=gear reltol=1e-4
+.save v(outp) v(outn) v(tbusp) v(tbusn) v(rst)
+
+.control
+set num_threads=1
+tran 0.5n 800n 0 2n
+write offset.raw
+.endc
+.end

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from giecol import post_main, run_dir
+from giecol.measure import MeasureError, crossings, window_mean
+from giecol.rawfile import read_raw
+
+PEDESTAL_STEP = -0.25  # V, nominal output after reset release
+
+
+def measure():
+    raw = read_raw(run_dir() / "offset.raw")
+    t = raw.vector("time")
+    output = raw.vector("v(outp)") - raw.vector("v(outn)")
+    bus = raw.vector("v(tbusp)") - raw.vector("v(tbusn)")
+    rst = raw.vector("v(rst)")
+
+    # ROW EDGES
+    rst_level = 0.5 * (rst.min() + rst.max())
+    rises = crossings(t, rst, rst_level, 1)
+    falls = crossings(t, rst, rst_level, -1)
+    if len(rises) < 2 or len(falls) < 2:
+        raise MeasureError(f"need two rst pulses, found {len(rises)} rising and {len(falls)} falling edges")
+    if not rises[0] < falls[0] < rises[1] < falls[1]:
+        raise MeasureError("rst edges are not in the order rise, fall, rise, fall")
+
+    # OFFSETS
+    normal = window_mean(t, output, rises[1] - 20e-9, rises[1])
+    on_bus = window_mean(t, bus, t[-1] - 20e-9, t[-1])
+    return {
+        "vos_out_mv": (normal - PEDESTAL_STEP) * 1e3,
+        "bus_err_mv": abs(on_bus - normal) * 1e3,
+    }
+
+
+if __name__ == "__main__":
+    post_main(measure)

@@ -1,0 +1,28 @@
+.subckt giecol_bias vdd vss ibias vbp vbc vbp_rep vd_rep
+
+* REFERENCE
+XMPIN ibias ibias vdd vdd sg13_lv_pmos w=24u l=2u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ pin diode, the bench draws 10 uA
+XMPC vnr ibias vdd vdd sg13_lv_pmos w=24u l=2u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ copy keeps the pin off the OTA gate line
+XMNR vnr vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 1.67 uA a finger
+
+* VBP
+XMNB vbp vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 10 uA
+XMPB vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ 1.67 uA a 4 um finger, the unit of every vbp source
+
+* VBC
+XMNC vbc vnr vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=9u pd=9u $ 5 uA
+XMPBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ narrow long diode leaves the output sources about 0.1 V above VDSAT
+
+* REPLICAS
+XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.2p ad=1.2p ps=6u pd=6u $ 3.33 uA
+XMPRP vbp_rep vbp_rep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ vbp diode density
+XMPRS vd_rep vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=7 as=8.4p ad=8.4p ps=42u pd=42u $ 11.67 uA, one sixth of the pair side current
+XM1R vd_rep vgr vss vss sg13_lv_nmos w=8u l=0.18u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ one sixth of M1
+XM3R vss vd_rep vgr vd_rep sg13_lv_pmos w=280u l=0.35u ng=56 as=84p ad=84p ps=336u pd=336u $ one sixth of M3
+XMS3R vgr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ 3.33 uA, one sixth of the shifter bias
+
+* WIRE LOADS
+XCW1 vbp vss cparasitic c=30f $ estimated wire load
+XCW2 vbc vss cparasitic c=20f $ estimated wire load
+XCW3 vnr vss cparasitic c=5f $ estimated wire load
+.ends giecol_bias

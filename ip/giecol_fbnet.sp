@@ -1,0 +1,60 @@
+.subckt giecol_fbnet vdd vss inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b input_on input_on_b short short_b
+
+* INPUT CAPACITORS
+* Four unit cells per side, so Cin and Cf share one shape and the perimeter term cancels in the gain.
+XCINP1 cinp plate_p cap_cmim w=25.82u l=25.82u
+XCINP2 cinp plate_p cap_cmim w=25.82u l=25.82u
+XCINP3 cinp plate_p cap_cmim w=25.82u l=25.82u
+XCINP4 cinp plate_p cap_cmim w=25.82u l=25.82u
+XCINN1 cinn plate_n cap_cmim w=25.82u l=25.82u
+XCINN2 cinn plate_n cap_cmim w=25.82u l=25.82u
+XCINN3 cinn plate_n cap_cmim w=25.82u l=25.82u
+XCINN4 cinn plate_n cap_cmim w=25.82u l=25.82u
+
+* FEEDBACK CAPACITORS
+XCFP cinp outn cap_cmim w=25.82u l=25.82u
+XCFN cinn outp cap_cmim w=25.82u l=25.82u
+
+* PEDESTAL CAPACITORS
+* 14.41 um gives 0.3125 x Cf including the perimeter term, for a 0.25 V differential pedestal.
+XCPEDP cinp ped_p cap_cmim w=14.41u l=14.41u
+XCPEDN cinn ped_n cap_cmim w=14.41u l=14.41u
+
+* RESET SWITCHES
+* The PMOS half is nearly off at 0.4 V with its well on vdd, so the NMOS alone is sized for 500 ohm at ss_cold.
+XMRNP cinp reset outn vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u     ; 400 ohm at ss_cold
+XMRPP cinp reset_b outn vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u    ; partial overlap cancellation
+XMRNN cinn reset outp vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u     ; 400 ohm at ss_cold
+XMRPN cinn reset_b outp vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u    ; partial overlap cancellation
+
+* SERIES INPUT SWITCHES
+XMINP plate_p input_on inp vss sg13_lv_nmos w=96u l=0.13u ng=16 as=20p ad=18.2p ps=115u pd=102u  ; 220 ohm at ss_cold and 0.5 V
+XMIPP plate_p input_on_b inp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u ; helps above 0.5 V when hot
+XMINN plate_n input_on inn vss sg13_lv_nmos w=96u l=0.13u ng=16 as=20p ad=18.2p ps=115u pd=102u  ; 220 ohm at ss_cold and 0.5 V
+XMIPN plate_n input_on_b inn vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u ; helps above 0.5 V when hot
+
+* INPUT SHORT SWITCHES
+XMSNP plate_p short vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    ; 680 ohm at ss_cold, 3 ns into Cin
+XMSPP plate_p short_b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; complement, small
+XMSNN plate_n short vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u    ; 680 ohm at ss_cold, 3 ns into Cin
+XMSPN plate_n short_b vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; complement, small
+
+* PEDESTAL SWITCHES
+* Each side carries the same devices with the controls swapped, so both plates move through matched switches.
+XMPVNP ped_p pedestal_b vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; fast against Cped, no precision need
+XMPVPP ped_p pedestal vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u    ; complement, small
+XMPGNP ped_p pedestal vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u    ; ground leg needs no PMOS
+XMPVNN ped_n pedestal vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; fast against Cped, no precision need
+XMPVPN ped_n pedestal_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; complement, small
+XMPGNN ped_n pedestal_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; ground leg needs no PMOS
+
+* WIRE LOADS
+* Estimated wire loads until the block is drawn. The plates include the MIM bottom plate to substrate.
+XCW1 cinp vss cparasitic c=20f    ; estimated wire load
+XCW2 cinn vss cparasitic c=20f    ; estimated wire load
+XCW3 plate_p vss cparasitic c=50f ; estimated wire load
+XCW4 plate_n vss cparasitic c=50f ; estimated wire load
+XCW5 ped_p vss cparasitic c=5f    ; estimated wire load
+XCW6 ped_n vss cparasitic c=5f    ; estimated wire load
+
+.ends giecol_fbnet

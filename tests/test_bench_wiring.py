@@ -1,0 +1,101 @@
+"""The small-signal decks wire the six blocks exactly as the top level does."""
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = {"giecol_bias", "giecol_ota", "giecol_cmfb", "giecol_fbnet", "giecol_mux", "giecol_ctrl"}
+PROBE_PREFIX = "vprobe"
+
+
+def logical_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def instances(lines, suffix=""):
+    """Block instances of one copy (names ending in suffix), as block -> list of nets."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x") or words[-1] not in BLOCKS:
+            continue
+        name = words[0].lower()
+        base = name[: -len(suffix)] if suffix and name.endswith(suffix) else name
+        if suffix and not name.endswith(suffix):
+            continue
+        if not suffix and any(name.endswith(s) for s in ("_s",)):
+            continue
+        found[words[-1]] = (base, words[1:-1])
+    return found
+
+
+def probe_joins(lines):
+    """Nets joined by a zero-volt Tian probe count as one net."""
+    joins = {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower().startswith(PROBE_PREFIX):
+            joins[words[2]] = words[1]
+    return joins
+
+
+def top_level():
+    lines = logical_lines(ROOT / "ip" / "giecol.sp")
+    header = next(l for l in lines if l.lower().startswith(".subckt"))
+    ports = header.split()[2:]
+    return ports, instances([l for l in lines if not l.lower().startswith(".")])
+
+
+def wiring_errors(deck, suffix):
+    ports, top = top_level()
+    lines = logical_lines(deck)
+    bench = instances(lines, suffix)
+    joins = probe_joins(lines)
+    errors = []
+    if set(bench) != set(top):
+        errors.append(f"blocks differ: {sorted(set(top) ^ set(bench))}")
+        return errors
+    mapping = {"vss": "0"}
+    for block, (name, top_nets) in top.items():
+        bench_name, bench_nets = bench[block]
+        if bench_name != name:
+            errors.append(f"{block}: instance {bench_name}, top level has {name}")
+        if len(bench_nets) != len(top_nets):
+            errors.append(f"{block}: {len(bench_nets)} nets, top level has {len(top_nets)}")
+            continue
+        for top_net, bench_net in zip(top_nets, bench_nets):
+            bench_net = joins.get(bench_net, bench_net)
+            if mapping.setdefault(top_net, bench_net) != bench_net:
+                errors.append(f"{block}: top-level net {top_net} is {bench_net} here and {mapping[top_net]} elsewhere")
+    reverse = {}
+    for top_net, bench_net in mapping.items():
+        if reverse.setdefault(bench_net, top_net) != top_net:
+            errors.append(f"nets {top_net} and {reverse[bench_net]} are joined in the deck")
+    return errors
+
+
+CASES = [("loop.sp", ""), ("loop.sp", "_s"), ("noise.sp", ""), ("psrr.sp", "")]
+
+
+@pytest.mark.parametrize("deck,suffix", CASES)
+def test_small_signal_deck_matches_top_level(deck, suffix):
+    assert wiring_errors(ROOT / "benches" / deck, suffix) == []
+
+
+def test_a_miswired_deck_is_caught(tmp_path):
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    swapped = text.replace("xcmfb vdd 0 outp outn vcm", "xcmfb vdd 0 outn outp vcm")
+    assert swapped != text
+    deck = tmp_path / "noise.sp"
+    deck.write_text(swapped)
+    assert wiring_errors(deck, "")

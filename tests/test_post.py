@@ -1,0 +1,177 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+
+from make_cases import row_plot, write_raw
+
+
+def run(script, folder=None, arguments=()):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(ROOT / script), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, f"stray output line '{line}'"
+        values[name] = float(number)
+    return values
+
+
+def bench_folder(tmp_path, **files):
+    for name, case in files.items():
+        shutil.copy(CASES / case, tmp_path / f"{name}.raw")
+    return tmp_path
+
+
+def two_pole_margin(a0, f1, f2):
+    """Phase margin and unity frequency of a0 / ((1 + jf/f1)(1 + jf/f2)), from the quadratic in f^2."""
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1 ** 2 + 1 / f2 ** 2, 1 - a0 ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f2)), unity
+
+
+# ROW
+@pytest.mark.parametrize("case", ["row_rising.raw", "row_falling.raw"])
+def test_row_single_pole(tmp_path, case):
+    values = figures(run("benches/post_row.py", bench_folder(tmp_path, row=case)))
+    assert values["t_settle_ns"] == pytest.approx(20 * math.log(1000), rel=0.01)
+    assert values["gain"] == pytest.approx(4.0, rel=1e-3)
+    assert values["vocm_err_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert values["idd_ma"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_row_swapped_outputs_give_negative_gain(tmp_path):
+    plotname, vectors = row_plot(0.125)
+    names = [name for name, _, _ in vectors]
+    outp, outn = names.index("v(outp)"), names.index("v(outn)")
+    vectors[outp], vectors[outn] = ("v(outp)", "voltage", vectors[outn][2]), ("v(outn)", "voltage", vectors[outp][2])
+    write_raw(tmp_path / "row.raw", [(plotname, vectors)])
+    values = figures(run("benches/post_row.py", tmp_path))
+    assert values["gain"] == pytest.approx(-4.0, rel=1e-3)
+
+
+# OFFSET
+def test_offset_rows(tmp_path):
+    values = figures(run("benches/post_offset.py", bench_folder(tmp_path, offset="offset.raw")))
+    assert values["vos_out_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["bus_err_mv"] == pytest.approx(0.7, abs=0.01)
+
+
+# START-UP
+def test_startup_three_runs(tmp_path):
+    folder = bench_folder(tmp_path, startup="startup.raw")
+    values = figures(run("benches/post_startup.py", folder))
+    assert values["t_start_ramp_us"] == pytest.approx(math.log(40), rel=0.01)
+    assert values["t_start_preset_us"] == pytest.approx(0.5 * math.log(40), rel=0.01)
+    assert values["t_start_reset_us"] == pytest.approx(2 * math.log(40), rel=0.01)
+    assert values["t_start_us"] == values["t_start_reset_us"]
+
+
+# LOOP
+def test_loop_margins(tmp_path):
+    values = figures(run("benches/post_loop.py", bench_folder(tmp_path, loop="loop.raw")))
+    margin, unity = two_pole_margin(1e4, 1e3, 10e6)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert values["ugf_mhz"] == pytest.approx(unity * 1e-6, rel=0.01)
+    assert values["gm_db"] == pytest.approx(-20 * math.log10(1e4 / abs((1 + 1e6j) * (1 + 100j))), abs=0.01)
+    x = math.sqrt(2 ** (2 / 3) - 1)
+    assert values["reset_pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.5)
+    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 30e6)[0], abs=0.5)
+    assert values["pm_short_deg"] == pytest.approx(two_pole_margin(1e4, 1e3, 20e6)[0], abs=0.5)
+    assert values["a0_db"] == pytest.approx(20 * math.log10(2000 / abs(1 + 0.1j)), abs=0.01)
+
+
+# NOISE
+def test_noise_floor(tmp_path):
+    values = figures(run("benches/post_noise.py", bench_folder(tmp_path, noise="noise.raw")))
+    assert values["vn_in_nv"] == pytest.approx(math.sqrt(1.1) * 10, rel=0.005)
+
+
+# FAILURES
+@pytest.mark.parametrize("script, name", [
+    ("benches/post_row.py", "row"),
+    ("benches/post_offset.py", "offset"),
+    ("benches/post_loop.py", "loop"),
+    ("benches/post_noise.py", "noise"),
+])
+@pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw", "empty.raw"])
+def test_bad_raw_file_fails(tmp_path, script, name, case):
+    if case is not None:
+        shutil.copy(CASES / case, tmp_path / f"{name}.raw")
+    result = run(script, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+def test_missing_vector_fails(tmp_path):
+    result = run("benches/post_row.py", bench_folder(tmp_path, row="noise.raw"))
+    assert result.returncode != 0 and "not found" in result.stderr
+
+
+def test_missing_startup_run_fails(tmp_path):
+    result = run("benches/post_startup.py", bench_folder(tmp_path, startup="startup_no_reset.raw"))
+    assert result.returncode != 0 and "outp_rst" in result.stderr
+
+
+def test_unset_run_folder_fails():
+    result = run("benches/post_noise.py")
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# RESULTS TABLE
+def table_rows(result):
+    assert result.returncode == 0, result.stderr
+    rows = {}
+    for line in result.stdout.splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        rows[cells[0]] = cells
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_results_table_worst_in_both_orders(tmp_path, order):
+    lines = (CASES / "values.csv").read_text().splitlines()
+    header = [line for line in lines if line.startswith("row,")]
+    body = [line for line in lines if line and not line.startswith(("#", "row,"))]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(header + body[::order]) + "\n")
+    rows = table_rows(run("scripts/results_table.py", arguments=[str(values)]))
+    assert rows["settling"][3:6] == ["231", "ns", "ss_cold"]
+    assert rows["phase_margin"][3:6] == ["63.5", "deg", "sf_hot"]
+    assert rows["function"][3] == "3.93" and rows["function"][5] == "ss_cold"
+    assert rows["output_offset"][3] == f"{math.sqrt(10 / 3):.4g}"
+    assert rows["settling"][7] == "pass"
+    assert rows["noise"][7] == "no value"
+
+
+def test_results_table_flags_a_miss(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsettling,tt,180,ns,schematic\nsettling,sf_hot,260,ns,schematic\n")
+    rows = table_rows(run("scripts/results_table.py", arguments=[str(values)]))
+    assert rows["settling"][5] == "sf_hot" and rows["settling"][7] == "fail"
+
+
+def test_results_table_rejects_garbled_values(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value\nsettling,tt,abc\n")
+    result = run("scripts/results_table.py", arguments=[str(values)])
+    assert result.returncode != 0 and result.stderr.strip()
+    result = run("scripts/results_table.py", arguments=[str(tmp_path / "missing.csv")])
+    assert result.returncode != 0
