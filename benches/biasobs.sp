@@ -30,10 +30,16 @@ cbp tbusp 0 10p
 cbn tbusn 0 10p
 
 .options method=gear reltol=1e-4
+
+* Start from the summing nodes and outputs at the common mode. The operating point is a
+* short transient from these values, because a DC solve at ss_cold needs gmin and source
+* stepping and still fails at -20 C.
+.nodeset v(outp)=0.4 v(outn)=0.4 v(xdut.cinp)=0.4 v(xdut.cinn)=0.4
 .save v(tbusp) v(tbusn) v(xdut.vbp) v(xdut.xota.vda) v(xdut.xota.vdb)
 
 .control
 set num_threads=1
+optran 0 0 0 1n 1u 0
 tran 0.5n 1000n 0 2n
 
 * bus against the OTA in bias-observe mode

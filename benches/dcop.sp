@@ -24,12 +24,12 @@ set num_threads=1
 op
 let vd_mv = 1000*v(xo.vdb)
 let vd2_mv = 1000*v(xo.vd2b)
-let m1_margin_mv = 1000*(v(xo.vdb) - @n.xo.xm1b.nsg13_lv_nmos[vdss])
-let m2_margin_mv = 1000*(v(xo.vd2b) - @n.xo.xm2b.nsg13_lv_nmos[vdss])
+let m1_margin_mv = 1000*(v(xo.vdb) - @n.xo.xm1b1.nsg13_lv_nmos[vdss])
+let m2_margin_mv = 1000*(v(xo.vd2b) - @n.xo.xm2b1.nsg13_lv_nmos[vdss])
 let m4_margin_mv = 1000*(v(outn) - v(xo.vd2b) - @n.xo.xm4b.nsg13_lv_nmos[vdss])
-let mirror_ratio = @n.xo.xm2b.nsg13_lv_nmos[ids]/@n.xo.xm1b.nsg13_lv_nmos[ids]
+let mirror_ratio = @n.xo.xm2b1.nsg13_lv_nmos[ids]/@n.xo.xm1b1.nsg13_lv_nmos[ids]
 let tail_margin_mv = 1000*(v(vdd) - v(xo.vsp) - @n.xo.xmt.nsg13_lv_pmos[vdss])
-let source_margin_mv = 1000*(v(vdd) - v(xo.vsa) - @n.xo.xmoa.nsg13_lv_pmos[vdss])
+let source_margin_mv = 1000*(v(vdd) - v(xo.vsa) - @n.xo.xmoa1.nsg13_lv_pmos[vdss])
 let cascode_margin_mv = 1000*(v(xo.vsa) - v(outp) - @n.xo.xmca.nsg13_lv_pmos[vdss])
 echo "vd_mv = $&vd_mv"
 echo "vd2_mv = $&vd2_mv"

@@ -2,8 +2,13 @@
 
 * Two copies of the blocks, wired as the top level wires them, differ only in the mode
 * held in their flops: normal (suffix none) and input-short (suffix _s). The only bench
-* elements between blocks are the probes and a 1 Tohm bleed across each Cf, which gives
-* the summing nodes the amplify-phase operating point that the row runs at.
+* elements between blocks are the probes and a noiseless bleed across each Cf, 1 kohm at
+* DC and 1 Tohm in the small-signal analyses, which holds each summing node at the output
+* it faces as the reset phase leaves it.
+*
+* The operating point is found by a transient from the .nodeset values (optran with every
+* other method off). A plain DC solve of these cells needs gmin stepping, which drops the
+* nodesets and leaves both flops at 0 whatever mode was set.
 
 * NORMAL MODE
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
@@ -18,9 +23,11 @@ vprobep outp_o outp dc 0 ac 0
 vproben outn_o outn dc 0 ac 0
 iprobep 0 outp_o dc 0 ac 0
 iproben 0 outn_o dc 0 ac 0
-rbleedp cinp outn 1e12 noisy=0
-rbleedn cinn outp 1e12 noisy=0
-.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.q1)=0 v(xctrl.q1_n)={vdd}
+rbleedp cinp outn 1k ac=1e12 noisy=0
+rbleedn cinn outp 1k ac=1e12 noisy=0
+.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
++ v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
+.nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * INPUT-SHORT MODE
 xbias_s vdd 0 ibias_s vbp_s vbc_s vbp_rep_s vd_rep_s giecol_bias
@@ -29,15 +36,17 @@ xcmfb_s vdd 0 outp_s outn_s vcm vbp_s vcmfb_s giecol_cmfb
 xfbnet_s vdd 0 inp_s inn_s cinp_s cinn_s outp_s outn_s vcm reset_s reset_b_s pedestal_s pedestal_b_s
 + input_on_s input_on_b_s short_s short_b_s giecol_fbnet
 xmux_s vdd 0 outp_s outn_s vbp_rep_s vd_rep_s tbusp_s tbusn_s bus_out_s bus_out_b_s bus_bias_s bus_bias_b_s giecol_mux
-xctrl_s vdd 0 rst tm0 tm1 reset_s reset_b_s pedestal_s pedestal_b_s input_on_s input_on_b_s short_s short_b_s
+xctrl_s vdd 0 rst tm0_s tm1 reset_s reset_b_s pedestal_s pedestal_b_s input_on_s input_on_b_s short_s short_b_s
 + bus_out_s bus_out_b_s bus_bias_s bus_bias_b_s giecol_ctrl
 vprobep_s outp_o_s outp_s dc 0 ac 0
 vproben_s outn_o_s outn_s dc 0 ac 0
 iprobep_s 0 outp_o_s dc 0 ac 0
 iproben_s 0 outn_o_s dc 0 ac 0
-rbleedp_s cinp_s outn_s 1e12 noisy=0
-rbleedn_s cinn_s outp_s 1e12 noisy=0
-.nodeset v(xctrl_s.q0)={vdd} v(xctrl_s.q0_n)=0 v(xctrl_s.q1)=0 v(xctrl_s.q1_n)={vdd}
+rbleedp_s cinp_s outn_s 1k ac=1e12 noisy=0
+rbleedn_s cinn_s outp_s 1k ac=1e12 noisy=0
+.nodeset v(xctrl_s.q0)={vdd} v(xctrl_s.q0_n)=0 v(xctrl_s.xflop0.net5)={vdd} v(xctrl_s.xflop0.net2)=0 v(xctrl_s.xflop0.net1)=0
++ v(xctrl_s.q1)=0 v(xctrl_s.q1_n)={vdd} v(xctrl_s.xflop1.net5)=0 v(xctrl_s.xflop1.net2)={vdd} v(xctrl_s.xflop1.net1)={vdd}
+.nodeset v(outp_s)=0.4 v(outn_s)=0.4 v(cinp_s)=0.4 v(cinn_s)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
 vdd vdd 0 {vdd}
@@ -54,6 +63,7 @@ rsp_s pix inp_s 2k
 rsn_s pix inn_s 2k
 vrst rst 0 0
 vtm0 tm0 0 0
+vtm0_s tm0_s 0 {vdd}
 vtm1 tm1 0 0
 xclp outp 0 cap_cmim w=36.51u l=36.51u
 xcln outn 0 cap_cmim w=36.51u l=36.51u
@@ -69,6 +79,7 @@ set num_threads=1
 
 * OPERATING POINT CHECK
 * Summing nodes within 10 mV of the outputs they face, every switch control within 5 % of a rail.
+optran 0 0 0 1n 2u 0
 define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 op
 let vs = v(vdd)

@@ -27,7 +27,7 @@ en cinn 0 vol='0.4 - v(servof)/2'
 * XM3A inside the OTA is switched off with alter (mult) and this copy of it, with the same
 * geometry and terminals, takes its place with its gate fed through the break. Keep it equal
 * to XM3A in giecol_ota.
-XM3T 0 gate3 xo.vga xo.vda sg13_lv_pmos w=1680u l=0.35u ng=336 as=504p ad=504p ps=2016u pd=2016u
+XM3T 0 gate3 xo.vga xo.vda sg13_lv_pmos w=2000u l=0.5u ng=400 as=301.5p ad=300p ps=2131u pd=2120u
 lbreak xo.vda gate3 1meg
 cbreak gate3 inject 1
 vinject inject 0 dc 0 ac 1

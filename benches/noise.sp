@@ -1,8 +1,11 @@
 * giecol input-referred noise in the amplify phase, source resistors noiseless
 
-* The blocks are wired as the top level wires them. The only bench elements between
-* blocks are a 1 Tohm noiseless bleed across each Cf, which gives the summing nodes the
-* amplify-phase operating point, and the mode flops are set to normal by .nodeset.
+* The blocks are wired as the top level wires them. The only bench element between
+* blocks is a noiseless bleed across each Cf, 1 kohm at DC and 1 Tohm in the small-signal
+* analyses, which holds each summing node at the output it faces as the reset phase
+* leaves it. The mode flops are set to normal by .nodeset, and the operating point is
+* found by a transient from those values (optran), because a plain DC solve of the
+* cells needs gmin stepping, which drops the nodesets.
 
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
@@ -13,9 +16,11 @@ xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux
 xctrl vdd 0 rst tm0 tm1 reset reset_b pedestal pedestal_b input_on input_on_b short short_b
 + bus_out bus_out_b bus_bias bus_bias_b giecol_ctrl
-rbleedp cinp outn 1e12 noisy=0
-rbleedn cinn outp 1e12 noisy=0
-.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.q1)=0 v(xctrl.q1_n)={vdd}
+rbleedp cinp outn 1k ac=1e12 noisy=0
+rbleedn cinn outp 1k ac=1e12 noisy=0
+.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
++ v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
+.nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
 vdd vdd 0 {vdd}
@@ -40,6 +45,7 @@ set num_threads=1
 
 * OPERATING POINT CHECK
 * Summing nodes within 10 mV of the outputs they face, every switch control within 5 % of a rail.
+optran 0 0 0 1n 2u 0
 define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 op
 let vs = v(vdd)
@@ -57,10 +63,12 @@ end
 
 * SPECTRUM
 noise v(outp,outn) vsig dec 20 1k 10meg
+setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 
 * PER-DEVICE LISTING AT 100 KHZ
-noise v(outp,outn) vsig lin 1 100k 100k
+noise v(outp,outn) vsig dec 1 100k 100k 1
+setplot noise3
 print all > noise_devices.txt
 .endc
 .end

@@ -1,8 +1,11 @@
 * giecol supply rejection at 100 kHz, referred to the input
 
-* The blocks are wired as the top level wires them. The only bench elements between
-* blocks are a 1 Tohm bleed across each Cf, which gives the summing nodes the
-* amplify-phase operating point, and the mode flops are set to normal by .nodeset.
+* The blocks are wired as the top level wires them. The only bench element between
+* blocks is a noiseless bleed across each Cf, 1 kohm at DC and 1 Tohm in the small-signal
+* analyses, which holds each summing node at the output it faces as the reset phase
+* leaves it. The mode flops are set to normal by .nodeset, and the operating point is
+* found by a transient from those values (optran), because a plain DC solve of the
+* cells needs gmin stepping, which drops the nodesets.
 
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
@@ -13,9 +16,11 @@ xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux
 xctrl vdd 0 rst tm0 tm1 reset reset_b pedestal pedestal_b input_on input_on_b short short_b
 + bus_out bus_out_b bus_bias bus_bias_b giecol_ctrl
-rbleedp cinp outn 1e12 noisy=0
-rbleedn cinn outp 1e12 noisy=0
-.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.q1)=0 v(xctrl.q1_n)={vdd}
+rbleedp cinp outn 1k ac=1e12 noisy=0
+rbleedn cinn outp 1k ac=1e12 noisy=0
+.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
++ v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
+.nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
 vdd vdd 0 dc {vdd} ac 0
@@ -39,6 +44,7 @@ cbn tbusn 0 10p
 set num_threads=1
 
 * OPERATING POINT CHECK
+optran 0 0 0 1n 2u 0
 define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 op
 let vs = v(vdd)

@@ -53,6 +53,7 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
+optran 0 0 0 1n 1u 0
 tran 2n 12u 0 10n
 write startup.raw
 .endc

@@ -16,10 +16,10 @@ XMPBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6
 * REPLICAS
 XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.2p ad=1.2p ps=6u pd=6u $ 3.33 uA
 XMPRP vbp_rep vbp_rep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ vbp diode density
-XMPRS vd_rep vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=7 as=8.4p ad=8.4p ps=42u pd=42u $ 11.67 uA, one sixth of the pair side current
-XM1R vd_rep vgr vss vss sg13_lv_nmos w=8u l=0.18u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ one sixth of M1
-XM3R vss vd_rep vgr vd_rep sg13_lv_pmos w=280u l=0.35u ng=56 as=84p ad=84p ps=336u pd=336u $ one sixth of M3
-XMS3R vgr vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ 3.33 uA, one sixth of the shifter bias
+XMPRS vd_rep vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=14 as=16.8p ad=16.8p ps=84u pd=84u $ 14 of the tail's 84 fingers, one third of a pair side
+XM1R vd_rep vgr vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3p ps=24.8u pd=21.2u $ one third of M1, same fingers
+XM3R vss vd_rep vgr vd_rep sg13_lv_pmos w=665u l=0.5u ng=133 as=100.5p ad=99.75p ps=712.6u pd=705.6u $ one third of M3, same fingers
+XMS3R vgr vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=6.6u pd=6.6u $ one vbp unit, one third of the shifter bias
 
 * WIRE LOADS
 XCW1 vbp vss cparasitic c=30f $ estimated wire load
