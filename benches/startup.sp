@@ -2,6 +2,9 @@
 .include $ROOT/ip/giecol.sp
 
 * Three copies run side by side in one transient, each with its own supply and references.
+* Bench switches hold the preset outputs at the supply for the first 20 ns and then let go.
+* With rst high, the reset switches carry the same level onto the summing nodes. The times
+* count from 0, so they include the 20 ns hold.
 
 * SUPPLY RAMP OF 1 US, THEN HELD IN RESET
 xramp vdd_ramp 0 inp_ramp inn_ramp vcm_ramp ibias_ramp rst_ramp 0 0 outp_ramp outn_ramp tbusp_ramp tbusn_ramp giecol
@@ -17,14 +20,17 @@ xcln_ramp outn_ramp 0 cap_cmim w=36.51u l=36.51u
 cbp_ramp tbusp_ramp 0 10p
 cbn_ramp tbusn_ramp 0 10p
 
-* OUTPUTS AT THE SUPPLY, AMPLIFY PHASE AFTER A 5 NS MODE LOAD
+* OUTPUTS AT THE SUPPLY, AMPLIFY PHASE
+* rst stays low, because a mode-load pulse with the outputs held high would charge the
+* summing nodes to the supply too. The flops start in normal mode from the .nodeset values
+* (the operating point is a transient from them) and the summing nodes start at 0.4 V.
 xpre vdd 0 inp_pre inn_pre vcm_pre ibias_pre rst_pre 0 0 outp_pre outn_pre tbusp_pre tbusn_pre giecol
 vvcm_pre vcm_pre 0 0.4
 iib_pre ibias_pre 0 10u
 rib_pre ibias_pre 0 10meg
 rsp_pre vcm_pre inp_pre 2k
 rsn_pre vcm_pre inn_pre 2k
-vrst_pre rst_pre 0 pwl(0 0 1n 0 2n {vdd} 6n {vdd} 7n 0)
+vrst_pre rst_pre 0 0
 xclp_pre outp_pre 0 cap_cmim w=36.51u l=36.51u
 xcln_pre outn_pre 0 cap_cmim w=36.51u l=36.51u
 cbp_pre tbusp_pre 0 10p
@@ -45,8 +51,18 @@ cbn_rst tbusn_rst 0 10p
 
 vdd vdd 0 {vdd}
 
-.ic v(outp_pre)={vdd} v(outn_pre)={vdd}
-.ic v(outp_rst)={vdd} v(outn_rst)={vdd} v(xrst.cinp)={vdd} v(xrst.cinn)={vdd}
+* STARTING STATE OF THE AMPLIFY-PHASE COPY
+.nodeset v(xpre.cinp)=0.4 v(xpre.cinn)=0.4
++ v(xpre.xctrl.q0)=0 v(xpre.xctrl.q0_n)={vdd} v(xpre.xctrl.xflop0.net5)=0 v(xpre.xctrl.xflop0.net2)={vdd} v(xpre.xctrl.xflop0.net1)={vdd}
++ v(xpre.xctrl.q1)=0 v(xpre.xctrl.q1_n)={vdd} v(xpre.xctrl.xflop1.net5)=0 v(xpre.xctrl.xflop1.net2)={vdd} v(xpre.xctrl.xflop1.net1)={vdd}
+
+* PRESET SWITCHES
+.model presw sw vt=0.6 vh=0.05 ron=10 roff=1e13
+vhold hold 0 pwl(0 1.2 20n 1.2 21n 0)
+sprep vdd outp_pre hold 0 presw
+spren vdd outn_pre hold 0 presw
+srstp vdd outp_rst hold 0 presw
+srstn vdd outn_rst hold 0 presw
 
 .options method=gear reltol=1e-4
 .save v(vdd_ramp) v(outp_ramp) v(outn_ramp) v(outp_pre) v(outn_pre) v(outp_rst) v(outn_rst)
