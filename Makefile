@@ -15,8 +15,10 @@ signoff:
 
 # TYPICAL CHARACTERISATION AND ITS TABLE
 table:
-	signoff sim $(CONFIG) row --corner tt
-	python3 scripts/results_table.py build/signoff/giecol.sim.row/spec/values.csv signoff/giecol.limits.toml
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	head -n 1 build/signoff/giecol.sim.row/spec/values.csv > build/typical_values.csv
+	for bench in $(BENCHES); do tail -n +2 build/signoff/giecol.sim.$$bench/spec/values.csv; done >> build/typical_values.csv
+	python3 scripts/results_table.py --limits signoff/giecol.limits.toml build/typical_values.csv
 
 pending:
 	@cat signoff/pending

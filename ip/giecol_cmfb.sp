@@ -20,7 +20,7 @@ XRB sb1 sb2 vss rppd w=0.5u l=46u $ as XRA
 * point, which the plain copy left 30 mV high. More of it costs CM phase margin.
 XMNX vx vx vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6p ad=6p ps=30u pd=30u $ output-side sum, 10 unit fingers
 XMNY vy vy vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6p ad=6p ps=30u pd=30u $ reference-side sum, 10 unit fingers
-XMNM vcmfb vx vss vss sg13_lv_nmos w=32u l=2u ng=16 as=9.6p ad=9.6p ps=48u pd=48u $ 16 of 10 fingers into the vcmfb diode
+XMNM vcmfb vx vss vss sg13_lv_nmos w=31u l=2u ng=15 as=9.3p ad=9.3p ps=46u pd=46u $ 15.5 of 10 unit widths into the vcmfb diode
 XMNMY vw vy vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 6 of 10 fingers, taken back out of the vcmfb diode
 XMPW vw vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ folds the reference-side copy up
 XMPWM vcmfb vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ sources it into vcmfb

@@ -5,7 +5,7 @@ XMT vsp vbp vdd vdd sg13_lv_pmos w=336u l=0.5u ng=84 as=84p ad=84p ps=504u pd=50
 
 * INPUT PAIR
 * Short L buys gm at the pair's current and keeps Cp low, which the gain rows need
-* more than the pair's own flicker (see doc/notes/core-gain-budget.md).
+* more than the pair's own flicker (see the note on the gain budget).
 XMPA1 vda cinp vsp vsp sg13_lv_pmos w=64u l=0.25u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u $ ABBA, 64 um2 a side
 XMPB1 vdb cinn vsp vsp sg13_lv_pmos w=64u l=0.25u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u $ ABBA
 XMPB2 vdb cinn vsp vsp sg13_lv_pmos w=64u l=0.25u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u $ ABBA

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import re
 import math
 import statistics
 import sys
@@ -17,6 +18,15 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 class TableError(Exception):
     pass
+
+
+def split_where(where):
+    """Corner and sample number of a 'where' field: tt, tt sample 3, or 'tt, sigma of 30 samples'."""
+    match = re.fullmatch(r"(\S+?)(?: sample (\d+)|, (?:sigma|mean|3sigma|sigma/mean) of \d+ samples)?",
+                         where.strip())
+    if not match:
+        raise TableError(f"unreadable where field '{where}'")
+    return match.group(1), match.group(2) or ""
 
 
 def read_values(path):
@@ -36,7 +46,7 @@ def read_values(path):
             raise TableError(f"{path}: line {number} has no number in value") from None
         if not math.isfinite(value):
             raise TableError(f"{path}: line {number} value is not finite")
-        corner, _, sample = record["where"].strip().partition("/")
+        corner, sample = split_where(record["where"])
         entries.append({"row": record["row"].strip(), "corner": corner, "sample": sample,
                         "where": record["where"].strip(), "value": value,
                         "unit": record["unit"].strip(), "netlist": record["netlist"].strip()})
@@ -44,12 +54,17 @@ def read_values(path):
 
 
 def read_limits(path):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
     try:
         with open(path, "rb") as handle:
             limits = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read limits file {path}: {error}") from None
-    specs = limits.get("spec", [])
+    specs = []
+    included = limits.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        specs += read_limits(ROOT / name)
+    specs += limits.get("spec", [])
     if not specs:
         raise TableError(f"{path}: no [[spec]] rows")
     return specs
@@ -124,7 +139,8 @@ def table(specs, entries):
 def main():
     parser = argparse.ArgumentParser(description="Worst value of every specification row.")
     parser.add_argument("values", help="sign-off values file (CSV)")
-    parser.add_argument("--limits", default=str(ROOT / "signoff" / "giecol.limits.toml"))
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "giecol.toml"),
+                        help="configuration or limits file (default: signoff/giecol.toml)")
     arguments = parser.parse_args()
     try:
         specs = read_limits(arguments.limits)

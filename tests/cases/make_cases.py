@@ -164,10 +164,10 @@ phase_margin,ff_hot,68.0,deg,schematic
 function,tt,3.99,,schematic
 function,ss_cold,3.93,,schematic
 function,ff_hot,4.01,,schematic
-output_offset,tt/0,1.0,mV,schematic
-output_offset,tt/1,-1.0,mV,schematic
-output_offset,tt/2,2.0,mV,schematic
-output_offset,tt/3,-2.0,mV,schematic
+output_offset,tt sample 0,1.0,mV,schematic
+output_offset,tt sample 1,-1.0,mV,schematic
+output_offset,tt sample 2,2.0,mV,schematic
+output_offset,tt sample 3,-2.0,mV,schematic
 """
 
 

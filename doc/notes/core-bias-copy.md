@@ -11,6 +11,6 @@ The pin diode, its copy and the NMOS reference legs were at L=0.5u to 1u and wor
 ## Fix
 
 - The pin diode, its copy and every NMOS leg in giecol_bias are at L=2u.
-- The CMFB NMOS loads are at L=2u, and the copy into the vcmfb diode has 8 fingers against 10 on the diode side. This also centres the M2 to M1 ratio of about 0.91 at tt.
+- The CMFB NMOS loads are at L=2u.
 
-The tail now carries 171 uA at tt. The remaining error comes from the vbp copy at L=0.5u and is absorbed by the CMFB.
+The tail now carries 171 uA at tt. The remaining error comes from the vbp copy at L=0.5u and is absorbed by the CMFB, whose balance point is described in the note on the CMFB.

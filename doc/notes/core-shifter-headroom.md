@@ -12,13 +12,15 @@ A second effect hid the first for a while. PMOS devices with fingers much wider 
 
 ## Fix
 
-- M1 and M2 use L=0.18u, where the NMOS threshold is about 0.36 V, at W=48u in 12 fingers.
-- M3 is 1680u wide at L=0.35u in 5 um fingers, so it runs deep in subthreshold at 20 uA.
-- The n-well of M3 and M5 is tied to VD (their gate), which lowers the PMOS threshold by about 10 to 40 mV through forward body bias while the junction stays below 0.25 V.
+The first fix (M1 and M2 at 48u/0.18u, where the NMOS threshold is near 0.36 V) gave VD of 119 to 229 mV, but M2 at L=0.18u had too little output resistance for the gain rows (see the note on the gain budget). The design now uses:
 
-With these, dcop.sp gives VD of 119 mV at fs_cold, 173 mV at tt and 229 mV at sf_hot.
+- M1 and M2 at 60u/1u, each split in two instances, which keeps the mirror ratio near 1 while VGS1 stays near 0.32 V at tt.
+- M3 at 2000u/0.5u in 5 um fingers, starved at 5 uA, so VSG3 sits near 0.2 V.
+- The n-wells of M3 and M5 tied to VD (their gate), which lowers the PMOS threshold through forward body bias while the junction stays below 0.25 V.
+
+PMOS devices with fingers much wider than 10 um show a threshold of 0.5 to 0.7 V in the models, so every wide device uses fingers of 4 to 8 um.
 
 ## Cost
 
-- The mirror devices have 8.6 um2 each instead of about 20 um2, so their offset and flicker noise are above the budget.
-- At L=0.18u the M2 to M1 ratio follows VD - VD2, from 1.00 at fs_cold to 0.83 at sf_hot.
+- VD is near 0.13 V at tt and lower at fs_cold, where M1 leaves saturation and the mirror ratio grows (see the dcop rows).
+- The 5 uA shifter and the large shifter and mirror gates put poles near 30 to 50 MHz, which the reset-phase margin feels.

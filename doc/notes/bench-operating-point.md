@@ -1,0 +1,22 @@
+# Operating points of the small-signal and transient benches
+
+## What was seen
+
+- With a 1 Tohm resistor across each Cf, the noise bench found the summing nodes at 0.785 V and the outputs at 0.471 V at tt. The operating point check fired.
+- With the mode flops set by .nodeset, the input-short copy of the loop bench came out in normal mode at every corner, and the check fired again.
+- The row bench at ss_cold failed its operating point (NaN on every node, then 'timestep too small' in the transient fallback), with the original blocks as well as the reworked ones.
+- In the start-up bench, .ic on the outputs was not honoured once the operating point came from a transient. The "preset" copies started at 0.35 V instead of the supply.
+
+## Cause
+
+- The PMOS pair's gate leakage is about 0.3 pA at tt, which puts 0.3 V across 1 Tohm.
+- A plain DC solve of the kit's standard cells fails on its first Newton pass (two inverters already give NaN) and falls back to gmin stepping. Gmin stepping drops the nodesets, and both flops settle at 0.
+- At -20 C the whole circuit needs the same fallbacks, and with the summing nodes open in the amplify phase none of them converged.
+
+## Fix
+
+- The bleed is a noiseless resistor of 1 kohm at DC and 1 Tohm in the small-signal analyses (ngspice's ac= resistance). It holds each summing node at the output it faces.
+- Every bench takes its operating point by a short transient from the .nodeset values (optran with the other methods off). Flops then keep the mode that the nodesets give, and the summing nodes start at 0.4 V.
+- The start-up bench holds its preset outputs at the supply through bench switches for 20 ns.
+
+After these changes the operating point check passed at the five corners in the loop, noise and supply-rejection benches.

@@ -1,0 +1,30 @@
+# Open-loop gain and the row gain
+
+## What was seen
+
+The first cut of the OTA read a row gain of 3.863 at tt against the 3.96 to 4.02 of the typical function row, and the loop bench gave 44.6 dB of OTA gain with its loads. The gain error is 1/(A beta) with beta near 0.17, so the row needs an average A of about 600 over the swing.
+
+## Cause
+
+Only the NMOS side mattered. At the 0.275 V output floor the PMOS side (source and cascode) showed 4 to 6 Mohm, the NMOS side 100 kohm. M2 was 48u/0.18u and sat at the edge of saturation (VDS 0.134 V), with 5.5 kohm of output resistance, and the 96u/0.5u cascode had a gm/gds of only 18 with 0.14 V across it. Two NMOS devices stacked in 0.275 V leave each about 0.14 V, which is near VDSAT even in weak inversion.
+
+## What was tried
+
+Each step was run as the row bench (and the loop bench) at tt on a scratch copy of the blocks.
+
+| Step | Row gain at tt | OTA gain |
+|---|---|---|
+| first cut | 3.863 | 44.6 dB |
+| cascode 288u/1.5u | | 48.2 dB |
+| M1 and M2 30u/0.5u, shifter 1000u at 5 uA | 3.940 | 52.4 dB |
+| M1 and M2 60u/1u, shifter 2000u | 3.944 | 52.8 dB |
+| cascode 576u/3u | 3.958 | |
+| CMFB balance fixed, common mode back at 0.4 V | 3.963 | |
+| pair 64u/0.25u a finger | 3.971 | 58.3 dB |
+| cascode 384u/2u, for the reset-phase margin | 3.967 | 57.1 dB |
+
+Wider mirror devices (120u/1u and 120u/2u) lowered VD and made it worse.
+
+## Fix
+
+The last line is the design. The short pair trades flicker noise and area for gm and a lower Cp, which raises beta. The long cascode and the L=1u mirror devices carry most of the gain. The 66 dB stretch row stays out of reach with this output stack, and the reset-phase and CM phase margins fell (see the pending list).
