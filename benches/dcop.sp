@@ -9,7 +9,7 @@ rref ibias 0 100meg
 * BLOCKS
 xb vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
 xo vdd 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
-xc vdd 0 outp outn vcm vbp vcmfb giecol_cmfb
+xc vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 
 * AMPLIFY PHASE AT FULL SCALE
 * Summing nodes sit at the common mode stored in reset, and the outputs are held at the

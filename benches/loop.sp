@@ -13,7 +13,7 @@
 * NORMAL MODE
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
 xota vdd 0 cinp cinn outp_o outn_o vbp vbc vcmfb giecol_ota
-xcmfb vdd 0 outp outn vcm vbp vcmfb giecol_cmfb
+xcmfb vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 + input_on input_on_b short short_b giecol_fbnet
 xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux
@@ -32,7 +32,7 @@ rbleedn cinn outp 1k ac=1e12 noisy=0
 * INPUT-SHORT MODE
 xbias_s vdd 0 ibias_s vbp_s vbc_s vbp_rep_s vd_rep_s giecol_bias
 xota_s vdd 0 cinp_s cinn_s outp_o_s outn_o_s vbp_s vbc_s vcmfb_s giecol_ota
-xcmfb_s vdd 0 outp_s outn_s vcm vbp_s vcmfb_s giecol_cmfb
+xcmfb_s vdd 0 outp_s outn_s vcm vbp_s vbc_s vcmfb_s giecol_cmfb
 xfbnet_s vdd 0 inp_s inn_s cinp_s cinn_s outp_s outn_s vcm reset_s reset_b_s pedestal_s pedestal_b_s
 + input_on_s input_on_b_s short_s short_b_s giecol_fbnet
 xmux_s vdd 0 outp_s outn_s vbp_rep_s vd_rep_s tbusp_s tbusn_s bus_out_s bus_out_b_s bus_bias_s bus_bias_b_s giecol_mux

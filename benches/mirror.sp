@@ -9,7 +9,7 @@ rref ibias 0 100meg
 * BLOCKS
 xb vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
 xo vdd 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
-xc vdd 0 outp outn vcm vbp vcmfb giecol_cmfb
+xc vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 xla outp 0 cap_cmim w=36.51u l=36.51u
 xlb outn 0 cap_cmim w=36.51u l=36.51u
 
@@ -64,9 +64,14 @@ let fraction = loop_db[found]/(loop_db[found] - loop_db[found+1])
 let fu = freq[found] + fraction*(freq[found+1] - freq[found])
 let phu = loop_ph[found] + fraction*(loop_ph[found+1] - loop_ph[found])
 
-* Q of the equivalent two-pole loop with this phase margin: Q = sqrt(cos PM)/sin PM
+* Q of the equivalent two-pole loop with this phase margin: Q = sqrt(cos PM)/sin PM.
+* A margin of 90 deg or more has no second pole near the crossing, and prints Q = 0.
 let pm = 180 + phu
-let q = sqrt(cos(pm*pi/180))/sin(pm*pi/180)
+if pm >= 90
+  let q = 0
+else
+  let q = sqrt(cos(pm*pi/180))/sin(pm*pi/180)
+end
 echo "pm_local_deg = $&pm"
 echo "q_local = $&q"
 let fu_mhz = fu/1e6

@@ -10,7 +10,7 @@
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
 xota vdd 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
-xcmfb vdd 0 outp outn vcm vbp vcmfb giecol_cmfb
+xcmfb vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 + input_on input_on_b short short_b giecol_fbnet
 xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux

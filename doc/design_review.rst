@@ -30,7 +30,7 @@ five corners unless a row says otherwise. Figures live in the README's results t
        the main loop above 0 dB near -180 degrees, while the first crossing still reads
        85 degrees.
      - serious
-     - 1 pF cap_cmim at VD, a wide shifter in weak inversion. The phase margin is the
+     - 1.5 pF cap_cmim at VD, a wide shifter in weak inversion. The phase margin is the
        smallest over every unity crossing, and a gain-margin row exists.
      - ``mirror`` (row ``mirror_local_q``), ``loop`` (``phase_margin``, ``gain_margin``),
        ``tests/test_measure.py`` (margin over several crossings).
@@ -69,14 +69,18 @@ five corners unless a row says otherwise. Figures live in the README's results t
        inversion the CM gain falls to 6 % at full swing.
      - serious
      - Split tails with a 24 kohm rppd between them, so 8 uA times R covers 0.125 V a
-       side, and a difference term in the vcmfb diode for loop gain.
-     - ``row`` (``output_common_mode`` at full scale, every corner).
+       side, and a difference term in the vcmfb diode for loop gain. The vcmfb diode is
+       cascoded as the output sources are, and 0.3 pF from each output to vcmfb holds
+       the CM loop's margin (note on the CMFB balance).
+     - ``row`` (``output_common_mode`` at full scale, every corner), ``loop``
+       (``cmfb_phase_margin``).
    * - R7
      - In the reset phase beta is near 1, and the NMOS-only reset switch of 1 to 2 kohm
        at ss_cold leaves a gain margin between -5 and +5 dB.
      - serious
-     - Reset switch NMOS of 14 um, 398 ohm at ss_cold. The reset-phase margin is still
-       missed on the reworked OTA and is on the pending list.
+     - Reset switch NMOS of 14 um, 398 ohm at ss_cold. On the reworked OTA the switch
+       was no longer the limit but the mirror poles were, so giecol_fbnet switches 4 pF
+       onto each output during reset only (see the note on the reset-phase margin).
      - ``switch`` (row ``reset_switch_resistance``), ``loop`` (``reset_phase_margin``).
    * - R8
      - Entering bias-observe after input-short tied the 10 pF bus at 0.4 V to vbp.

@@ -5,7 +5,7 @@ xbias vdd vss ibias vbp vbc vbp_rep vd_rep giecol_bias
 
 * AMPLIFIER CORE
 xota vdd vss cinp cinn outp outn vbp vbc vcmfb giecol_ota
-xcmfb vdd vss outp outn vcm vbp vcmfb giecol_cmfb
+xcmfb vdd vss outp outn vcm vbp vbc vcmfb giecol_cmfb
 
 * SWITCHED FEEDBACK NETWORK
 xfbnet vdd vss inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b

@@ -1,4 +1,4 @@
-.subckt giecol_cmfb vdd vss outp outn vcm vbp vcmfb
+.subckt giecol_cmfb vdd vss outp outn vcm vbp vbc vcmfb
 
 * SPLIT TAILS
 XMTA1 sa1 vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.8p ad=4.8p ps=24u pd=24u $ 8 uA split tail
@@ -15,25 +15,35 @@ XMDB2 vy vcm sb2 sb2 sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=42.4u pd=42.4
 XRB sb1 sb2 vss rppd w=0.5u l=46u $ as XRA
 
 * LOADS
-* The vcmfb diode carries 1.6 times the output-side sum less 0.6 times the reference side.
+* The vcmfb diode carries 1.5 times the output-side sum less 0.6 times the reference side.
 * The difference term doubles the CM loop's transconductance without moving its balance
-* point, which the plain copy left 30 mV high. More of it costs CM phase margin.
-XMNX vx vx vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6p ad=6p ps=30u pd=30u $ output-side sum, 10 unit fingers
-XMNY vy vy vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6p ad=6p ps=30u pd=30u $ reference-side sum, 10 unit fingers
-XMNM vcmfb vx vss vss sg13_lv_nmos w=31u l=2u ng=15 as=9.3p ad=9.3p ps=46u pd=46u $ 15.5 of 10 unit widths into the vcmfb diode
-XMNMY vw vy vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 6 of 10 fingers, taken back out of the vcmfb diode
+* point. The 0.9 left between them centres the common-mode error over the five corners
+* (-14 to +19 mV); one unit finger moves it by about 8 mV. More of the difference term
+* costs CM phase margin.
+XMNX vx vx vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6p ad=6p ps=40u pd=40u $ output-side sum, 20 unit fingers of 1 um
+XMNY vy vy vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6p ad=6p ps=40u pd=40u $ reference-side sum, 20 unit fingers of 1 um
+XMNM vcmfb vx vss vss sg13_lv_nmos w=30u l=2u ng=30 as=9p ad=9p ps=60u pd=60u $ 30 of 20 unit fingers into the vcmfb diode
+XMNMY vw vy vss vss sg13_lv_nmos w=12u l=2u ng=12 as=3.6p ad=3.6p ps=24u pd=24u $ 12 of 20 unit fingers, taken back out of the vcmfb diode
 XMPW vw vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ folds the reference-side copy up
 XMPWM vcmfb vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ sources it into vcmfb
-XMPD vcmfb vcmfb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ same finger and L as the OTA sources, 4 against their 21
+XMPD vsd vcmfb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ same finger and L as the OTA sources, 4 against their 21
+XMPDC vcmfb vbc vsd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ cascode at vbc as in the OTA, so the diode sees the sources' VSD
 
 * START-UP CLAMP
-XMNS vz vx vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=3u pd=3u $ one tenth of the output-side sum
+XMNS vz vx vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=3u pd=3u $ one tenth of the output-side sum by width
 XMPZ vz vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ weak pull-up, wins only when the output-side sum has nearly vanished
 XMKA outp vz vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ off across the normal output range
 XMKB outn vz vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ off across the normal output range
 
+* CM FEEDFORWARD
+* A fast path from the outputs to vcmfb around the DDA, its loads and the vx pole. Without
+* it the CM loop had 19 to 36 deg of phase margin; with 0.3 pF a side it has 50 or more.
+XCFA outp vcmfb cap_cmim w=14.14u l=14.14u $ 0.3 pF, outp side of the feedforward
+XCFB outn vcmfb cap_cmim w=14.14u l=14.14u $ 0.3 pF, outn side, equal so the difference cancels
+
 * WIRE LOADS
 XCW1 vcmfb vss cparasitic c=20f $ estimated wire load
+XCW4 vsd vss cparasitic c=5f $ estimated wire load
 XCW2 vx vss cparasitic c=5f $ estimated wire load
 XCW3 vy vss cparasitic c=5f $ estimated wire load
 .ends giecol_cmfb

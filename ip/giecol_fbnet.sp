@@ -48,6 +48,15 @@ XMPVNN ped_n pedestal vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p p
 XMPVPN ped_n pedestal_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; complement, small
 XMPGNN ped_n pedestal_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; ground leg needs no PMOS
 
+* RESET-PHASE COMPENSATION
+* In reset beta is 1 and the pixel's 2 kohm hides Cin above 20 MHz, so the loop crossed
+* close to the mirror poles and had 25 to 31 deg. 5 pF a side during reset only brings the
+* crossing down; the switches open with the reset switch, so the amplify phase never sees it.
+XMCRP outp reset crp vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u ; as the reset switch, 400 ohm at ss_cold
+XCRP crp vss cap_cmim w=57.74u l=57.74u ; 5 pF on outp in reset only
+XMCRN outn reset crn vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u ; as XMCRP
+XCRN crn vss cap_cmim w=57.74u l=57.74u ; 5 pF on outn in reset only
+
 * WIRE LOADS
 * Estimated wire loads until the block is drawn. The plates include the MIM bottom plate to substrate.
 XCW1 cinp vss cparasitic c=20f    ; estimated wire load

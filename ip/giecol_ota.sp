@@ -27,7 +27,7 @@ XMS3A vga vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=17.2u pd
 XM5A vss vda vca vda sg13_lv_pmos w=200u l=0.35u ng=40 as=60p ad=60p ps=424u pd=424u $ companion, sets VD2 near VD
 XMS5A vca vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ 10 uA companion bias
 XM4A outp vca vd2a vss sg13_lv_nmos w=384u l=2u ng=64 as=59.4p ad=57.6p ps=415.8u pd=403.2u $ long cascode, weak inversion at the 0.275 V floor
-XCDA vda vss cap_cmim w=25.82u l=25.82u $ 1 pF at VD damps the shifter loop
+XCDA vda vss cap_cmim w=31.62u l=31.62u $ 1.5 pF at VD damps the shifter loop (row mirror_local_q)
 
 * MIRROR B
 XM1B1 vdb vgb vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.4p ad=4.5p ps=37.2u pd=31.8u $ as XM1A1
@@ -39,7 +39,7 @@ XMS3B vgb vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=17.2u pd
 XM5B vss vdb vcb vdb sg13_lv_pmos w=200u l=0.35u ng=40 as=60p ad=60p ps=424u pd=424u $ as XM5A
 XMS5B vcb vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ as XMS5A
 XM4B outn vcb vd2b vss sg13_lv_nmos w=384u l=2u ng=64 as=59.4p ad=57.6p ps=415.8u pd=403.2u $ as XM4A
-XCDB vdb vss cap_cmim w=25.82u l=25.82u $ as XCDA
+XCDB vdb vss cap_cmim w=31.62u l=31.62u $ as XCDA
 
 * OUTPUT SOURCES
 XMOA1 vsa vcmfb vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=16.8p ad=16.8p ps=84u pd=84u $ 7 fingers of the vcmfb diode unit

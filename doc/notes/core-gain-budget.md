@@ -27,4 +27,4 @@ Wider mirror devices (120u/1u and 120u/2u) lowered VD and made it worse.
 
 ## Fix
 
-The last line is the design. The short pair trades flicker noise and area for gm and a lower Cp, which raises beta. The long cascode and the L=1u mirror devices carry most of the gain. The 66 dB stretch row stays out of reach with this output stack, and the reset-phase and CM phase margins fell (see the pending list).
+The last line is the design. The short pair trades flicker noise and area for gm and a lower Cp, which raises beta. The long cascode and the L=1u mirror devices carry most of the gain. The 66 dB stretch row stays out of reach with this output stack, and the reset-phase and CM phase margins fell. Both were won back later without touching the gain path (see the notes on the reset-phase margin and on the CMFB balance).

@@ -17,3 +17,5 @@ We used a scratch testbench with the real giecol_ota, giecol_bias and giecol_cmf
 | fs_cold | not reached | 23.0 mV |
 
 At fs_cold the outputs recover in about 10 ns, but the settled common-mode error (23 mV) is above the limit. This is the static CMFB error and not a start-up fault. Without the clamp (the pull-down gates tied to vss) the same run at sf_hot takes 3.5 us.
+
+After the CMFB's second round (note on the CMFB balance) the full run's startup row measured every corner: 0.13 to 0.15 us, ff_hot included.
