@@ -63,7 +63,9 @@ five corners unless a row says otherwise. Figures live in the README's results t
        nodes are within 10 mV of their outputs and every control is within 5 % of a rail.
      - ``loop``, ``noise``, ``psrr`` (the check inside each deck),
        ``tests/test_bench_wiring.py`` (the decks wire the blocks as the top level does,
-       and a miswired deck is caught).
+       and a miswired deck is caught), and one run of ``loop`` at tt without the bleed,
+       which stopped with four operating-point faults (note on the bench operating point;
+       not repeated in CI).
    * - R6
      - The CMFB pairs do not fit in 1.08 V with a 0.2 V linear range, and in weak
        inversion the CM gain falls to 6 % at full swing.

@@ -20,3 +20,7 @@
 - The start-up bench holds its preset outputs at the supply through bench switches for 20 ns.
 
 After these changes the operating point check passed at the five corners in the loop, noise and supply-rejection benches.
+
+## A run without the bleed
+
+The plan asks that a run without the bleed fail. On a scratch copy with the four bleed resistors of the loop bench commented out, `signoff sim signoff/giecol.toml loop --corner tt` printed `op_faults = 4` and "operating point check failed, no loop gain written", ngspice exited with code 1, and no loop row got a value. This was one run at tt, made once while working; it is not repeated in CI, because signoff counts a bench that stops as a crash, not as a caught fault.
