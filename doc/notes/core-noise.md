@@ -22,3 +22,7 @@ The flicker corner of the PMOS devices lies well above 100 kHz at sizes that the
 ## Status
 
 This is the first recorded attempt. The reworked OTA traded pair area for gm and a lower Cp, because the gain rows needed it, and the noise fell to 25 to 31 nV/rtHz with the larger mirror devices. The row stays on the pending list. The next attempts are larger mirror and source devices at longer L, and a pair sized against Cp with the gain rows held.
+
+## Breakdown on the current design
+
+The noise bench's per-device listing at tt from the clean-clone CI run of the landing with the reset-phase compensation (27.7 nV/rtHz) splits the OTA's output noise power about as follows: the pair 40 %, the PMOS output sources 27 %, M2 15 % and M1 14 %, each over 90 % flicker; the shifters and the rest share the last few percent. The pair alone therefore gives about 17.5 nV/rtHz, above the limit with every other device silent. Four times the pair's area quarters its flicker power, but at L = 1 um its gate capacitance would raise the noise gain from about 1.46 to about 1.88 and lower beta from about 0.17 to about 0.13, which costs the typical gain row its margin. The next attempt has to buy pair area and open-loop gain together; the reset-phase and local-loop margins limit how far the mirror devices can grow.
