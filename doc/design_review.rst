@@ -125,7 +125,8 @@ five corners unless a row says otherwise. Figures live in the README's results t
        switch that never closes would ship.
      - serious
      - A whole-circuit row in mode 10 compares the settled bus with the OTA's own vbp and
-       VD.
+       VD. The row first failed at ss_cold on the bus's settling, and the vbp replica and
+       the bias switches were made stronger (note on the bias-observe bus settling).
      - ``biasobs`` (rows ``bias_observe_vbp``, ``bias_observe_vd``).
    * - C4
      - Uncascoded PMOS output sources cannot give 66 dB, and the fix changes the output

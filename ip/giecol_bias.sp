@@ -14,8 +14,8 @@ XMNC vbc vnr vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=9u pd=9u $ 5
 XMPBC vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ narrow long diode leaves the output sources about 0.1 V above VDSAT
 
 * REPLICAS
-XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.2p ad=1.2p ps=6u pd=6u $ 3.33 uA
-XMPRP vbp_rep vbp_rep vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=12u pd=12u $ vbp diode density
+XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 10 uA, a full copy of XMNR, so the replica charges the 10 pF bus in time
+XMPRP vbp_rep vbp_rep vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ vbp diode density
 XMPRS vd_rep vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=14 as=16.8p ad=16.8p ps=84u pd=84u $ 14 of the tail's 84 fingers, one third of a pair side
 XM1R vd_rep vgr vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.6p ad=3p ps=24.8u pd=21.2u $ one third of M1, same fingers
 XM3R vss vd_rep vgr vd_rep sg13_lv_pmos w=665u l=0.5u ng=133 as=100.5p ad=99.75p ps=712.6u pd=705.6u $ one third of M3, same fingers

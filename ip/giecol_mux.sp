@@ -9,8 +9,8 @@ XMOPN outn bus_out_b tbusn vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p
 
 * REPLICAS TO BUS
 XMBNP vbp_rep bus_bias tbusp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; DC read, settling only
-XMBPP vbp_rep bus_bias_b tbusp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; carries vbp_rep near 0.7 V
+XMBPP vbp_rep bus_bias_b tbusp vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.6p ad=6.08p ps=40.8u pd=34.3u ; carries vbp_rep (0.6 V at ss_cold, where the 8 um switch was too slow)
 XMBNN vd_rep bus_bias tbusn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; carries vd_rep near 0.2 V
-XMBPN vd_rep bus_bias_b tbusn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; matches the other replica switch
+XMBPN vd_rep bus_bias_b tbusn vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.6p ad=6.08p ps=40.8u pd=34.3u  ; matches the other replica switch
 
 .ends giecol_mux

@@ -45,7 +45,7 @@ The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top 
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one full run, `signoff run signoff/giecol.toml`, on 25 December 2026, on the design with the reset-phase compensation and the cascoded CMFB diode. All blocks are simulated as schematics with estimated wire loads, because nothing is drawn yet. The run ended with every miss on the pending list.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one full run, `signoff run signoff/giecol.toml`, on 25 December 2026, on the design with the reset-phase compensation, the cascoded CMFB diode and the stronger bias-observe replica. All blocks are simulated as schematics with estimated wire loads, because nothing is drawn yet. The run ended with every miss on the pending list.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | phase margin | at least 60 deg | 84.4 deg | ff_hot | loop | met |
 | output common mode | at most 20 mV | 19.2 mV | ff_hot | row | met |
 | output offset, sigma | at most 3 mV | 0.81 mV | tt, 30 samples | offset | met |
-| supply current | at most 1.0 mA | 0.540 mA | tt | row | met |
+| supply current | at most 1.0 mA | 0.548 mA | tt | row | met |
 | bus against output offset | at most 1 mV | 0.28 mV | tt, sample 29 | offset | met |
 | open-loop gain (stretch) | at least 66 dB | 55.2 dB | sf_hot | loop | missed |
 | supply rejection (stretch) | at least 50 dB | 74.7 dB | tt, sample 16 | psrr | met |
@@ -79,9 +79,9 @@ The project's own rows from the same run:
 | mirror ratio at 0.275 V | 0.97 to 1.03 | 1.142 | fs_cold | dcop | missed |
 | tail VSD - VSDSAT | at least 0 mV | 118 mV | ss_cold | dcop | met |
 | phase margin, input-short | at least 60 deg | 86.1 deg | ff_hot | loop | met |
-| bus against vbp, bias-observe | at most 20 mV | 34.8 mV | ss_cold | biasobs | missed |
+| bus against vbp, bias-observe | at most 20 mV | 0.84 mV | ss_cold | biasobs | met |
 | bus against VD, bias-observe | at most 30 mV | 6.2 mV | ss_cold | biasobs | met |
-| vbp kick through mode changes | at most 5 mV | 3.05 mV | fs_cold | biasobs | met |
+| vbp kick through mode changes | at most 5 mV | 3.08 mV | fs_cold | biasobs | met |
 | reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | met |
 | summing-node leakage | at most 200 pA | 45.6 pA | ff_hot | switch | met |
 
