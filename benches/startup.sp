@@ -2,9 +2,9 @@
 .include $ROOT/ip/giecol.sp
 
 * Three copies run side by side in one transient, each with its own supply and references.
-* Bench switches hold the preset outputs at the supply for the first 20 ns and then let go.
-* With rst high, the reset switches carry the same level onto the summing nodes. The times
-* count from 0, so they include the 20 ns hold.
+* Bench switches hold the preset outputs at the supply for 20 ns and then let go. With rst
+* high, the reset switches carry the same level onto the summing nodes. The times count
+* from 0, so they include the hold and, in the amplify-phase copy, its mode load.
 
 * SUPPLY RAMP OF 1 US, THEN HELD IN RESET
 xramp vdd_ramp 0 inp_ramp inn_ramp vcm_ramp ibias_ramp rst_ramp 0 0 outp_ramp outn_ramp tbusp_ramp tbusn_ramp giecol
@@ -21,16 +21,16 @@ cbp_ramp tbusp_ramp 0 10p
 cbn_ramp tbusn_ramp 0 10p
 
 * OUTPUTS AT THE SUPPLY, AMPLIFY PHASE
-* rst stays low, because a mode-load pulse with the outputs held high would charge the
-* summing nodes to the supply too. The flops start in normal mode from the .nodeset values
-* (the operating point is a transient from them) and the summing nodes start at 0.4 V.
+* A rising edge of rst loads normal mode first (1 to 6 ns), while the outputs are still at
+* their operating point, so the reset switches leave the summing nodes near 0.4 V. The
+* outputs are then held at the supply from 10 to 30 ns in the amplify phase.
 xpre vdd 0 inp_pre inn_pre vcm_pre ibias_pre rst_pre 0 0 outp_pre outn_pre tbusp_pre tbusn_pre giecol
 vvcm_pre vcm_pre 0 0.4
 iib_pre ibias_pre 0 10u
 rib_pre ibias_pre 0 10meg
 rsp_pre vcm_pre inp_pre 2k
 rsn_pre vcm_pre inn_pre 2k
-vrst_pre rst_pre 0 0
+vrst_pre rst_pre 0 pwl(0 0 1n 0 2n {vdd} 5n {vdd} 6n 0)
 xclp_pre outp_pre 0 cap_cmim w=36.51u l=36.51u
 xcln_pre outn_pre 0 cap_cmim w=36.51u l=36.51u
 cbp_pre tbusp_pre 0 10p
@@ -51,16 +51,15 @@ cbn_rst tbusn_rst 0 10p
 
 vdd vdd 0 {vdd}
 
-* STARTING STATE OF THE AMPLIFY-PHASE COPY
-.nodeset v(xpre.cinp)=0.4 v(xpre.cinn)=0.4
-+ v(xpre.xctrl.q0)=0 v(xpre.xctrl.q0_n)={vdd} v(xpre.xctrl.xflop0.net5)=0 v(xpre.xctrl.xflop0.net2)={vdd} v(xpre.xctrl.xflop0.net1)={vdd}
-+ v(xpre.xctrl.q1)=0 v(xpre.xctrl.q1_n)={vdd} v(xpre.xctrl.xflop1.net5)=0 v(xpre.xctrl.xflop1.net2)={vdd} v(xpre.xctrl.xflop1.net1)={vdd}
+* STARTING STATE OF THE AMPLIFY-PHASE COPY, BEFORE ITS MODE LOAD
+.nodeset v(xpre.cinp)=0.4 v(xpre.cinn)=0.4 v(outp_pre)=0.4 v(outn_pre)=0.4
 
 * PRESET SWITCHES
 .model presw sw vt=0.6 vh=0.05 ron=10 roff=1e13
 vhold hold 0 pwl(0 1.2 20n 1.2 21n 0)
-sprep vdd outp_pre hold 0 presw
-spren vdd outn_pre hold 0 presw
+vholdpre holdpre 0 pwl(0 0 10n 0 11n 1.2 30n 1.2 31n 0)
+sprep vdd outp_pre holdpre 0 presw
+spren vdd outn_pre holdpre 0 presw
 srstp vdd outp_rst hold 0 presw
 srstn vdd outn_rst hold 0 presw
 

@@ -2,23 +2,23 @@
 
 * INPUT CAPACITORS
 * Four unit cells per side, so Cin and Cf share one shape and the perimeter term cancels in the gain.
-XCINP1 cinp plate_p cap_cmim w=25.82u l=25.82u
-XCINP2 cinp plate_p cap_cmim w=25.82u l=25.82u
-XCINP3 cinp plate_p cap_cmim w=25.82u l=25.82u
-XCINP4 cinp plate_p cap_cmim w=25.82u l=25.82u
-XCINN1 cinn plate_n cap_cmim w=25.82u l=25.82u
-XCINN2 cinn plate_n cap_cmim w=25.82u l=25.82u
-XCINN3 cinn plate_n cap_cmim w=25.82u l=25.82u
-XCINN4 cinn plate_n cap_cmim w=25.82u l=25.82u
+XCINP1 cinp plate_p cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINP2 cinp plate_p cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINP3 cinp plate_p cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINP4 cinp plate_p cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINN1 cinn plate_n cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINN2 cinn plate_n cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINN3 cinn plate_n cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
+XCINN4 cinn plate_n cap_cmim w=25.82u l=25.82u ; 1 pF unit, one of the four that make Cin
 
 * FEEDBACK CAPACITORS
-XCFP cinp outn cap_cmim w=25.82u l=25.82u
-XCFN cinn outp cap_cmim w=25.82u l=25.82u
+XCFP cinp outn cap_cmim w=25.82u l=25.82u ; Cf, one 1 pF unit of the same shape, gain 4
+XCFN cinn outp cap_cmim w=25.82u l=25.82u ; Cf, one 1 pF unit of the same shape, gain 4
 
 * PEDESTAL CAPACITORS
 * 14.41 um gives 0.3125 x Cf including the perimeter term, for a 0.25 V differential pedestal.
-XCPEDP cinp ped_p cap_cmim w=14.41u l=14.41u
-XCPEDN cinn ped_n cap_cmim w=14.41u l=14.41u
+XCPEDP cinp ped_p cap_cmim w=14.41u l=14.41u ; 0.3125 x Cf, 0.125 V a side at the output
+XCPEDN cinn ped_n cap_cmim w=14.41u l=14.41u ; 0.3125 x Cf, 0.125 V a side at the output
 
 * RESET SWITCHES
 * The PMOS half is nearly off at 0.4 V with its well on vdd, so the NMOS alone is sized for 500 ohm at ss_cold.

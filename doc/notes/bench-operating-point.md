@@ -24,3 +24,7 @@ After these changes the operating point check passed at the five corners in the 
 ## A run without the bleed
 
 The plan asks that a run without the bleed fail. On a scratch copy with the four bleed resistors of the loop bench commented out, `signoff sim signoff/giecol.toml loop --corner tt` printed `op_faults = 4` and "operating point check failed, no loop gain written", ngspice exited with code 1, and no loop row got a value. This was one run at tt, made once while working; it is not repeated in CI, because signoff counts a bench that stops as a crash, not as a caught fault.
+
+## The amplify-phase copy of the start-up bench
+
+Reading the start-up bench again at the end of this landing showed that its amplify-phase copy (outputs preset at the supply, rst low) set its mode only by .nodeset and never saw a rising edge of rst, against the rule that every transient loads the mode flops by an edge first. The copy now loads normal mode with an rst pulse from 1 to 6 ns while its outputs are still at their operating point, and the preset switches hold the outputs at the supply from 10 to 30 ns. The flop nodesets were dropped. The start-up row at the five corners (`signoff sim`) read 0.13 to 0.15 us, the same worst figure as before; this copy now reads 0.09 to 0.15 us.
