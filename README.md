@@ -45,7 +45,7 @@ The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top 
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one full run, `signoff run signoff/giecol.toml`, on 25 December 2026, on the design with the reset-phase compensation, the cascoded CMFB diode and the stronger bias-observe replica. All blocks are simulated as schematics with estimated wire loads, because nothing is drawn yet. The run ended with every miss on the pending list.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one full run, `signoff run signoff/giecol.toml`, on 25 December 2026: the clean-clone CI run of the commit that gives the start-up bench's amplify-phase copy its mode-load edge, on the design with the reset-phase compensation, the cascoded CMFB diode and the stronger bias-observe replica. All blocks are simulated as schematics with estimated wire loads, because nothing is drawn yet. The run ended with every miss on the pending list.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
