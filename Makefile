@@ -2,7 +2,7 @@ CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
 BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
 
-.PHONY: test pytest signoff table pending $(BENCHES)
+.PHONY: test pytest signoff table pending crossings $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
 test: pytest signoff
@@ -26,3 +26,7 @@ pending:
 # ONE BENCH AT ONE CORNER: make row CORNER=sf_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSINGS, ONCE OUTSIDE CI
+crossings:
+	python3 scripts/crossings.py
