@@ -23,11 +23,12 @@ XRB sb1 sb2 vss rppd w=0.5u l=46u $ as XRA
 XMNX vx vx vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6p ad=6p ps=40u pd=40u $ output-side sum, 20 unit fingers of 1 um
 XMNY vy vy vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6p ad=6p ps=40u pd=40u $ reference-side sum, 20 unit fingers of 1 um
 XMNM vcmfb vx vss vss sg13_lv_nmos w=30u l=2u ng=30 as=9p ad=9p ps=60u pd=60u $ 30 of 20 unit fingers into the vcmfb diode
-XMNMY vw vy vss vss sg13_lv_nmos w=12u l=2u ng=12 as=3.6p ad=3.6p ps=24u pd=24u $ 12 of 20 unit fingers, taken back out of the vcmfb diode
+XMNMY vw vy vss vss sg13_lv_nmos w=9u l=2u ng=9 as=2.7p ad=2.7p ps=18u pd=18u $ 9 of 20 unit fingers, taken back out of the vcmfb diode
 XMPW vw vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ folds the reference-side copy up
 XMPWM vcmfb vw vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=24u pd=24u $ sources it into vcmfb
-XMPD vsd vcmfb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ same finger and L as the OTA sources, 4 against their 21
-XMPDC vcmfb vbc vsd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ cascode at vbc as in the OTA, so the diode sees the sources' VSD
+XRD vdd vrd vss rppd w=2u l=96u $ ten times the OTA source resistor, so the diode takes the same drop
+XMPD vsd vcmfb vrd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ same finger and L as the OTA sources, 2 against their 20
+XMPDC vcmfb vbc vsd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ one tenth of the OTA cascode at vbc, so the diode sees the sources' VSD
 
 * START-UP CLAMP
 XMNS vz vx vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=3u pd=3u $ one tenth of the output-side sum by width
