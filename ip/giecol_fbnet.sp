@@ -50,12 +50,15 @@ XMPGNN ped_n pedestal_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 
 * RESET-PHASE COMPENSATION
 * In reset beta is 1 and the pixel's 2 kohm hides Cin above 20 MHz, so the loop crossed
-* close to the mirror poles and had 25 to 31 deg. 5 pF a side during reset only brings the
-* crossing down; the switches open with the reset switch, so the amplify phase never sees it.
+* close to the mirror poles. 25 pF a side during reset only brings the crossing down; the
+* switches open with the reset switch, so the amplify phase never sees it. Between resets each
+* capacitor is held at vcm, so a reset does not start with a common-mode step on the outputs.
 XMCRP outp reset crp vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u ; as the reset switch, 400 ohm at ss_cold
-XCRP crp vss cap_cmim w=57.74u l=57.74u ; 5 pF on outp in reset only
+XCRP crp vss cap_cmim w=129.1u l=129.1u ; 25 pF on outp in reset only
+XMCVP crp reset_b vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; holds XCRP at vcm between resets
 XMCRN outn reset crn vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u ; as XMCRP
-XCRN crn vss cap_cmim w=57.74u l=57.74u ; 5 pF on outn in reset only
+XCRN crn vss cap_cmim w=129.1u l=129.1u ; 25 pF on outn in reset only
+XMCVN crn reset_b vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; as XMCVP
 
 * WIRE LOADS
 * Estimated wire loads until the block is drawn. The plates include the MIM bottom plate to substrate.

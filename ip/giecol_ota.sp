@@ -4,57 +4,59 @@
 XMT vsp vbp vdd vdd sg13_lv_pmos w=672u l=0.5u ng=168 as=102p ad=100.8p ps=731u pd=722.4u $ 168 fingers of the vbp unit, about 340 uA
 
 * INPUT PAIR
-* Short L buys gm at the pair's current and keeps Cp low, which the gain rows need
-* more than the pair's own flicker (see the note on the gain budget).
-XMPA1 vda cinp vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ ABBA, 384 um2 a side, weak inversion
-XMPB1 vdb cinn vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ ABBA
-XMPB2 vdb cinn vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ ABBA
-XMPA2 vda cinp vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ ABBA
-XMPB3 vdb cinn vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ BAAB
-XMPA3 vda cinp vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ BAAB
-XMPA4 vda cinp vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ BAAB
-XMPB4 vdb cinn vsp vsp sg13_lv_pmos w=384u l=0.25u ng=48 as=60p ad=57.6p ps=415u pd=398.4u $ BAAB
+* Short L puts 256 um2 a side in weak inversion. A larger pair lowers beta below what the
+* gain rows allow, and its overlap tunnelling current adds shot noise on the summing nodes
+* at ff_hot (see the note on input-referred noise).
+XMPA1 vda cinp vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ ABBA, 256 um2 a side
+XMPB1 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ ABBA
+XMPB2 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ ABBA
+XMPA2 vda cinp vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ ABBA
+XMPB3 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ BAAB
+XMPA3 vda cinp vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ BAAB
+XMPA4 vda cinp vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ BAAB
+XMPB4 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ BAAB
 
 * MIRROR A
-* M1 and M2 are long enough to hold the ratio near 1, and short enough that VGS1 stays
-* above the shifter's VSG. M3 is wide and starved so its VSG stays near 0.2 V.
-XM1A1 vda vga vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ diode side, half a
-XM1A2 vda vga vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ diode side, half b
-XM2A1 vd2a vga vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ output, interdigitated with M1A
-XM2A2 vd2a vga vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ output, interdigitated with M1A
+* M1 and M2 run at the first cut's current density, which keeps VGS1 above the shifter's
+* VSG over the corners. The cap from VD to the gate drives the gate above a few MHz, so the
+* starved shifter only sets the DC level (see the note on the shifter headroom).
+XM1A1 vda vga vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ diode side, half a
+XM1A2 vda vga vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ diode side, half b
+XM2A1 vd2a vga vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ output, interdigitated with M1A
+XM2A2 vd2a vga vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ output, interdigitated with M1A
 XM3A vss vda vga vda sg13_lv_pmos w=2000u l=0.5u ng=400 as=301.5p ad=300p ps=2131u pd=2120u $ shifter, 5 um fingers, well on VD
-XMS3A vga vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=17.2u pd=17.2u $ 5 uA shifter bias
-XM5A vss vda vca vda sg13_lv_pmos w=200u l=0.35u ng=40 as=60p ad=60p ps=424u pd=424u $ companion, sets VD2 near VD
-XMS5A vca vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ 10 uA companion bias
-XM4A outp vca vd2a vss sg13_lv_nmos w=384u l=2u ng=64 as=59.4p ad=57.6p ps=415.8u pd=403.2u $ long cascode, weak inversion at the 0.275 V floor
-XCDA vda vss cap_cmim w=31.62u l=31.62u $ 1.5 pF at VD damps the shifter loop (row mirror_local_q)
+XMS3A vga vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ about 2.5 uA, long so its flicker stays off the gate
+XM5A vss vda vca vda sg13_lv_pmos w=480u l=0.35u ng=96 as=73.5p ad=72p ps=519.4u pd=508.8u $ companion, sets VD2 near VD; wide so its well bias stays under 0.3 V at ss_cold
+XMS5A vca vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=4 as=8.1p ad=5.4p ps=55.8u pd=37.2u $ about 5 uA, long for the same reason
+XM4A outp vca vd2a vss sg13_lv_nmos w=1536u l=2u ng=256 as=232.2p ad=230.4p ps=1625u pd=1613u $ wide cascode, weak inversion and a low VGS4 at the 0.275 V floor
+XCXA vda vga cap_cmim w=51.6u l=51.6u $ 4 pF, carries the fast gate drive around the shifter
 
 * MIRROR B
-XM1B1 vdb vgb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM1A1
-XM1B2 vdb vgb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM1A2
-XM2B1 vd2b vgb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM2A1
-XM2B2 vd2b vgb vss vss sg13_lv_nmos w=60u l=2u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM2A2
+XM1B1 vdb vgb vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM1A1
+XM1B2 vdb vgb vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM1A2
+XM2B1 vd2b vgb vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM2A1
+XM2B2 vd2b vgb vss vss sg13_lv_nmos w=60u l=1u ng=6 as=12p ad=9p ps=82.4u pd=61.8u $ as XM2A2
 XM3B vss vdb vgb vdb sg13_lv_pmos w=2000u l=0.5u ng=400 as=301.5p ad=300p ps=2131u pd=2120u $ as XM3A
-XMS3B vgb vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.4p ad=2.4p ps=17.2u pd=17.2u $ as XMS3A
-XM5B vss vdb vcb vdb sg13_lv_pmos w=200u l=0.35u ng=40 as=60p ad=60p ps=424u pd=424u $ as XM5A
-XMS5B vcb vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ as XMS5A
-XM4B outn vcb vd2b vss sg13_lv_nmos w=384u l=2u ng=64 as=59.4p ad=57.6p ps=415.8u pd=403.2u $ as XM4A
-XCDB vdb vss cap_cmim w=31.62u l=31.62u $ as XCDA
+XMS3B vgb vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ as XMS3A
+XM5B vss vdb vcb vdb sg13_lv_pmos w=480u l=0.35u ng=96 as=73.5p ad=72p ps=519.4u pd=508.8u $ as XM5A
+XMS5B vcb vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=4 as=8.1p ad=5.4p ps=55.8u pd=37.2u $ as XMS5A
+XM4B outn vcb vd2b vss sg13_lv_nmos w=1536u l=2u ng=256 as=232.2p ad=230.4p ps=1625u pd=1613u $ as XM4A
+XCXB vdb vgb cap_cmim w=51.6u l=51.6u $ as XCXA
 
 * OUTPUT SOURCES
 * The kit resistor in each source takes about 0.22 V, so the source's flicker is divided
 * by 1 + gm R and what is left is the resistor's own thermal noise.
 XRSA vdd vra vss rppd w=2u l=9.6u $ 1.3 kohm, 0.22 V at 170 uA
-XMOA1 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 fingers of the vcmfb diode unit
-XMOA2 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 fingers of the vcmfb diode unit
-XMOA3 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 fingers of the vcmfb diode unit
-XMOA4 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 fingers of the vcmfb diode unit
+XMOA1 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 of the vcmfb diode's 8 um fingers
+XMOA2 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 of the vcmfb diode's 8 um fingers
+XMOA3 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 of the vcmfb diode's 8 um fingers
+XMOA4 vsa vcmfb vra vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ 5 of the vcmfb diode's 8 um fingers
 XMCA outp vbc vsa vdd sg13_lv_pmos w=320u l=0.5u ng=40 as=50.4p ad=48p ps=348.6u pd=332u $ cascode, ten times the CMFB diode's
 XRSB vdd vrb vss rppd w=2u l=9.6u $ as XRSA
-XMOB1 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA1
-XMOB2 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA2
-XMOB3 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA3
-XMOB4 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=1u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA4
+XMOB1 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA1
+XMOB2 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA2
+XMOB3 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA3
+XMOB4 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA4
 XMCB outn vbc vsb vdd sg13_lv_pmos w=320u l=0.5u ng=40 as=50.4p ad=48p ps=348.6u pd=332u $ as XMCA
 
 * WIRE LOADS

@@ -26,3 +26,22 @@ Each step was run as the row and loop benches at the five corners with `signoff 
 - Twice the difference term (2.4 and 1.6) cut the spread to -4 to +10 mV, but the CM margin fell to 26 deg at ff_hot.
 
 The error now runs from -14.5 mV (fs_cold) to +19.2 mV (ff_hot) on the scratch run. The remaining spread follows the mirror ratio, which reaches 1.14 at fs_cold where M1 leaves saturation (see the dcop rows).
+
+## Third round, with degenerated output sources
+
+The noise work put a 1.3 kohm rppd in the source of every output source (0.22 V at about 170 uA a side), so the vcmfb diode got a resistor of ten times that (rppd 2u/97u) and the diode became one tenth of the sources (16u against 160u a side). vbc moved down by the same 0.22 V through a 44 kohm rppd in series with its diode in giecol_bias. Each step below was a scratch loop deck or the row bench, run with `signoff sim` on a scratch configuration, at the corners named.
+
+| Change | CM margin | Common-mode error |
+|---|---|---|
+| sources 40u/1u, diode on 13 kohm; tt, ff_hot, sf_hot | 16 to 25 deg | |
+| 2 pF across the diode's resistor | 19 to 28 deg | |
+| 0.8 pF feedforward and sources at L = 0.5 um; ff_hot | 47.6 deg | |
+| difference term 2.25 and 1.05 (45 and 21 of 20 unit fingers); five corners | 32 to 40 deg | 19.7 mV at fs_cold (row) |
+| 2 pF feedforward a side; five corners | 54 to 59 deg | 20.1 mV at fs_cold (row) |
+| diode resistor 96u to 97u; five corners | 54 to 59 deg | 19.2 mV at fs_cold (row) |
+
+- The degenerated diode has a transconductance near 1/R, about 80 uS, and with the larger source gates on vcmfb its pole fell to a few MHz. The 2 pF across its resistor restores the diode's own gm above about 6 MHz, and the shorter sources halve their gate capacitance.
+- The larger difference term raises the CM loop's DC gain by about 1.7 without moving its balance point, which the larger imbalance currents at twice the output current need. It costs margin, which the 2 pF feedforward wins back. The feedforward also loads each output differentially, which lowered the amplify-phase crossing from about 21 to 16 MHz at tt.
+- One unit finger of the difference term moves the error by about 5 mV. One percent more diode resistance moves it by about 1.7 mV, and was used to centre the error between fs_cold (-17 mV) and ff_hot (+17 mV).
+
+The remaining spread still follows the mirror ratio, 1.12 at fs_cold (note on the shifter headroom).

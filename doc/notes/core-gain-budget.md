@@ -28,3 +28,16 @@ Wider mirror devices (120u/1u and 120u/2u) lowered VD and made it worse.
 ## Fix
 
 The last line is the design. The short pair trades flicker noise and area for gm and a lower Cp, which raises beta. The long cascode and the L=1u mirror devices carry most of the gain. The 66 dB stretch row stays out of reach with this output stack, and the reset-phase and CM phase margins fell. Both were won back later without touching the gain path (see the notes on the reset-phase margin and on the CMFB balance).
+
+## With the larger pair
+
+The noise work lowered beta to about 0.147 (pair gate 1.4 pF a side) and doubled the current, so the row needs an OTA gain near 57 dB at the 0.275 V end, and M4 at the first cut's size ran at twice its current density. Each step was the row bench at tt, sf_hot and fs_cold, run with `signoff sim` on a scratch configuration.
+
+| Step | Gain at tt | sf_hot | fs_cold |
+|---|---|---|---|
+| M1 and M2 120u/2u, M4 384u/2u | 3.927 | | |
+| M1 and M2 at the first cut's density (2 x 60u/1u), M4 768u/2u | 3.957 | 3.942 | 3.954 |
+| M4 1152u/3u, companion lowered | 3.951 | 3.936 | 3.955 |
+| M4 1536u/2u | 3.963 | 3.949 | 3.966 |
+
+At the 0.275 V end M2 sits at or just inside its VDSAT, so its drain conductance (about 0.2 mS an instance at tt) sets how much the cascode must multiply. A wider M4 runs deeper in weak inversion, with a lower VGS4, which lifts VD2 by about 20 mV and gives both M2 and M4 more room; a longer M4 alone did not help, because the lower companion voltage tried with it put M2 further into triode. The design keeps M4 at 1536u/2u, and the loop deck reads a0_db of 55.9 to 59.8 dB over the five corners.

@@ -28,3 +28,11 @@ Smaller mirror devices raise the mirror poles but cost flicker noise, which is t
 ## Fix
 
 giecol_fbnet switches 5 pF (cap_cmim) onto each output through an NMOS switch driven by the reset line, sized as the reset switch. The switch opens with the reset switch, before the pedestal moves, so the amplify phase, its settling and its noise are unchanged. The capacitor keeps the last reset level while it is off; at the next reset it shares charge with an output that the reset is moving anyway. The loop bench reads the reset-phase margin with these switches closed at every corner. The last step also raised the capacitor at VD from 1 pF to 1.5 pF, because the full run after this landing's CMFB changes read the local shifter loop's Q as 0.74 at ff_hot, against 0.708 before (the mirror bench carries the CMFB); 5 pF instead of 4 pF gives back the margin that the slower mirror costs.
+
+## With the larger pair
+
+The noise work raised gm1 about 2.3 times and put 1.4 pF of pair gate on each summing node. On a scratch loop deck (transient bleed at 100 kohm, see the note on input-referred noise) the reset-phase margin then read 6 to 12 deg at tt, ff_hot and sf_hot with 5 pF a side. With 25 pF a side and the 4 pF gate feedforward of the mirrors it read 66 to 83 deg on the same corners.
+
+The 25 pF then showed a new fault on the row bench. The capacitors float between resets, and at the first reset of the row they started far from the outputs, so the output common mode fell by 280 mV at the reset edge and was still 28 mV high at the end of reset at tt (vocm_err_mv 23.6). Each capacitor is now held at vcm between resets by a small NMOS switch on reset_b, so every reset starts from 0.4 V. The row's vocm_err_mv at tt fell to 2.5 mV.
+
+The design keeps 25 pF a side (cap_cmim 129.1u x 129.1u). The loop figures at the five corners are in the note on input-referred noise and the results of the last runs: reset_pm_deg 77 to 95 deg.
