@@ -40,4 +40,4 @@ The noise work lowered beta to about 0.147 (pair gate 1.4 pF a side) and doubled
 | M4 1152u/3u, companion lowered | 3.951 | 3.936 | 3.955 |
 | M4 1536u/2u | 3.963 | 3.949 | 3.966 |
 
-At the 0.275 V end M2 sits at or just inside its VDSAT, so its drain conductance (about 0.2 mS an instance at tt) sets how much the cascode must multiply. A wider M4 runs deeper in weak inversion, with a lower VGS4, which lifts VD2 by about 20 mV and gives both M2 and M4 more room; a longer M4 alone did not help, because the lower companion voltage tried with it put M2 further into triode. The design keeps M4 at 1536u/2u, and the loop deck reads a0_db of 55.9 to 59.8 dB over the five corners.
+At the 0.275 V end M2 sits at or just inside its VDSAT, so its drain conductance (about 0.2 mS an instance at tt) sets how much the cascode must multiply. A wider M4 runs deeper in weak inversion, with a lower VGS4, which lifts VD2 by about 20 mV and gives both M2 and M4 more room; a longer M4 alone did not help, because the lower companion voltage tried with it put M2 further into triode. The design keeps M4 at 1536u/2u, and the loop bench reads a0_db of 55.6 to 59.8 dB over the five corners (`signoff sim`).

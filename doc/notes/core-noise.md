@@ -25,9 +25,9 @@ The reworked OTA traded pair area for gm and a lower Cp, because the gain rows n
 
 ## How the attempts were run
 
-With the larger pair the noise, loop and supply-rejection decks no longer reach an operating point. Their 1 kohm transient bleed across each Cf puts the OTA in unity feedback up to about 20 MHz during the operating-point transient, and with gm1 near 4.5 mS a side that loop oscillates (vda swung between 0.08 and 0.29 V in a 6 us scratch transient at tt). `signoff sim signoff/giecol.toml noise --corner tt` then stops with `op_faults = 2`. A bleed above about 40 kohm moves its zero below the amplify-phase crossing and the loop is stable.
+With the larger pair of attempt 2 the noise, loop and supply-rejection decks no longer reached an operating point. Their 1 kohm transient bleed across each Cf puts the OTA in unity feedback up to about 20 MHz during the operating-point transient, and with gm1 near 4.5 mS a side and the first cut's mirror poles that loop oscillated (vda swung between 0.08 and 0.29 V in a 6 us scratch transient at tt). `signoff sim signoff/giecol.toml noise --corner tt` stopped with `op_faults = 2`.
 
-Every noise and loop figure of attempts 2 and 3 therefore comes from scratch copies of the noise and loop decks (under build/, not committed) that differ from the project's decks in three lines: the bleed is 100 kohm in the transient (still 1 Tohm and noiseless in the small-signal analyses), the operating-point transient runs 3 us instead of 2 us, and the summing-node check allows 30 mV instead of 10 mV. They were run with `signoff sim` on a scratch configuration that points at those decks, one bench and one corner per run. The row, mirror, dcop, biasobs, switch and startup figures come from `signoff sim signoff/giecol.toml BENCH --corner CORNER`.
+The noise and loop figures of attempt 2 and of the steps towards attempt 3 therefore come from scratch copies of those two decks (under build/, not committed) that differ in three lines: the bleed is 100 kohm in the transient (still 1 Tohm and noiseless in the small-signal analyses), the operating-point transient runs 3 us instead of 2 us, and the summing-node check allows 30 mV instead of 10 mV. They were run with `signoff sim` on a scratch configuration that points at them, one bench and one corner per run. The final design of attempt 3 reaches its operating point in the project's decks at the five corners (`op_faults = 0`), and its noise and loop figures below are from `signoff sim signoff/giecol.toml noise --corner CORNER` and `... loop --corner CORNER`; at tt they equal the scratch copies' to the printed digits.
 
 The listing was grouped per device as pair (XMPA*, XMPB*), M1, M2, output sources (XMOA*, XMOB*) and other (shifters, companions, their bias sources, cascodes, source resistors, switches, CMFB and bias). The shares are of the output noise power at 100 kHz.
 
@@ -76,7 +76,36 @@ The supply current was 0.883 mA (row bench, tt). The same run read a gain of 3.9
 | output sources | 9.3 % | 9.2 % |
 | other | 15.3 % | 17.1 % |
 
-The supply current was 0.887 mA (row bench, tt). Over the five corners the noise reads TT_NOISE, with every other row met (see the results in the project's README and the notes on the gain budget, the reset-phase margin, the shifter headroom and the CMFB balance). The L=2 mirror of attempt 2 gave about 1.7 nV/rtHz less at tt, but its VD and VD2 moved the gain at the 0.275 V end below the function rows at tt and sf_hot, and its local loop read Q = 0.83 at sf_hot.
+The supply current was 0.887 mA (row bench, tt). The noise reads 17.31 (tt), 14.79 (ss_cold), 22.46 (ff_hot), 19.77 (sf_hot) and 16.07 nV/rtHz (fs_cold), and every other row is met (table below). Attempt 2 and the cuts after it with 120u/2u mirror devices read 20.4 to 21.9 nV/rtHz at ff_hot against 22.5, but they read a gain of 3.927 to 3.934 at tt on the row bench and a local-loop Q of 0.83 at sf_hot on the mirror bench; the notes on the gain budget, the shifter headroom, the reset-phase margin and the CMFB balance give the steps.
+
+Every row of the final design, each from `signoff sim signoff/giecol.toml BENCH --corner CORNER` (offset with `--samples 30`), worst over the corners run:
+
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| settling | at most 250 ns | 140.1 ns | sf_hot | row |
+| function at tt | 3.96 to 4.02 | 3.9619 | tt | row |
+| function | 3.92 to 4.04 | 3.9480 to 3.9706 | sf_hot, ss_cold | row |
+| output common mode | at most 20 mV | 19.25 mV | fs_cold | row |
+| supply current | at most 1.0 mA | 0.887 mA | tt | row |
+| noise at 100 kHz | at most 15 nV/rtHz | 22.46 nV/rtHz | ff_hot | noise |
+| phase margin | at least 60 deg | 90.3 deg | ff_hot | loop |
+| gain margin | at least 10 dB | 17.9 dB | ss_cold | loop |
+| reset-phase margin | at least 45 deg | 77.4 deg | ff_hot | loop |
+| CM loop margin | at least 45 deg | 54.3 deg | ff_hot | loop |
+| input-short margin | at least 60 deg | 83.6 deg | ff_hot | loop |
+| open-loop gain (stretch) | at least 66 dB | 55.6 dB | sf_hot | loop |
+| local shifter loop Q | at most 0.7 | 0 | every corner | mirror |
+| tail headroom | at least 0 mV | 140.1 mV | ss_cold | dcop |
+| start-up | at most 10 us | 0.38 us | ff_hot | startup |
+| bus against vbp | at most 20 mV | 0.86 mV | ss_cold | biasobs |
+| bus against VD | at most 30 mV | 4.61 mV | ss_cold | biasobs |
+| vbp kick | at most 5 mV | 2.16 mV | fs_cold | biasobs |
+| reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch |
+| summing-node leakage | at most 200 pA | 45.6 pA | ff_hot | switch |
+| output offset, sigma | at most 3 mV | 0.51 mV | tt, 30 samples | offset |
+| bus against output offset | at most 1 mV | 0.86 mV | tt, sample 17 | offset |
+
+The mirror rows of the dcop bench stay where the first cut had them: VD 77 mV and a mirror ratio of 1.117 at fs_cold, M4's VDS minus VDSAT -18 mV at sf_hot. The mirror bench's Q is read through the shifter path only (note on the shifter headroom). The supply-rejection deck was not run.
 
 ## Why the row at ff_hot is out of reach
 
