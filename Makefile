@@ -2,10 +2,10 @@ CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
 BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
 
-.PHONY: test pytest signoff table pending $(BENCHES)
+.PHONY: test pytest signoff table pending layout pictures $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -26,3 +26,23 @@ pending:
 # ONE BENCH AT ONE CORNER: make row CORNER=sf_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# DRAWN CELLS
+# Magic writes the GDS, then the rppd cells get the EXTBlock layer that Magic leaves out.
+DRAWN  := giecol_cmfb
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds scripts/layout_picture.py
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py $< $@

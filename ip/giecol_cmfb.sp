@@ -40,10 +40,4 @@ XMKB outn vz vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 * it the CM loop had 19 to 36 deg of phase margin; with 0.3 pF a side it has 50 or more.
 XCFA outp vcmfb cap_cmim w=14.14u l=14.14u $ 0.3 pF, outp side of the feedforward
 XCFB outn vcmfb cap_cmim w=14.14u l=14.14u $ 0.3 pF, outn side, equal so the difference cancels
-
-* WIRE LOADS
-XCW1 vcmfb vss cparasitic c=20f $ estimated wire load
-XCW4 vsd vss cparasitic c=5f $ estimated wire load
-XCW2 vx vss cparasitic c=5f $ estimated wire load
-XCW3 vy vss cparasitic c=5f $ estimated wire load
 .ends giecol_cmfb

@@ -1,0 +1,204 @@
+source layout/wires.tcl
+
+load giecol_cmfb -force
+select top cell
+units microns
+snap internal
+
+# SIZES
+set wn 1.0     ;# NMOS load unit finger, l = 2
+set wt 4.0     ;# tail finger, l = 0.5
+set wd 5.0     ;# DDA finger, l = 0.5
+set wp 8.0     ;# folding mirror and vcmfb diode finger, l = 0.5
+set x0 16.0    ;# left edge of every row
+set cell_w 124.0
+
+# TRUNKS
+set k 0
+foreach net {vx vy vcmfb vw vz outp outn vcm vbp vbc sa1 sa2 sb1 sb2} {
+    set trunk($net) [expr {2.0 + 0.8 * $k}]
+    incr k
+}
+
+# Units of two load fingers spread evenly along a row
+proc spread {counts} {
+    set total 0
+    foreach {name n} $counts {incr total $n}
+    set placed [dict create]
+    set order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        set lag -1e9
+        foreach {name n} $counts {
+            set have [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+            set want [expr {double($n) * ($slot + 1) / $total - $have}]
+            if {$have < $n && $want > $lag} {set lag $want; set best $name}
+        }
+        dict incr placed $best
+        lappend order $best
+    }
+    return $order
+}
+
+# Contact and gate lists of a load row: a dummy finger at each end, then units
+# whose drains sit between their two fingers
+proc load_row {order} {
+    set drain {X vx Y vy M vcmfb W vw}
+    set gate {X vx Y vy M vx W vy}
+    set contacts {vss vss}
+    set gates {vss}
+    foreach unit $order {
+        lappend contacts [dict get $drain $unit] vss
+        lappend gates [dict get $gate $unit] [dict get $gate $unit]
+    }
+    lappend contacts vss
+    lappend gates vss
+    return [list $contacts $gates]
+}
+
+# FIRST BAND ABOVE THE RING
+set yb 1.6
+
+# NMOS LOADS
+foreach row {1 2} counts {{M 8 X 5 Y 5 W 3} {M 7 X 5 Y 5 W 3}} {
+    set order [spread $counts]
+    if {$row == 2} {set order [lreverse $order]}
+    lassign [load_row $order] contacts gates
+    set top [buses {vx vy vcmfb vw} [expr {$yb + 1.1 + $wn + 0.38}]]
+    mos loads$row sg13_lv_nmos $wn 2 $contacts $gates $x0 $yb vss
+    tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+    draw_buses
+    set yb $top
+}
+
+# START-UP CLAMP
+set top [buses {vx vz outp outn} [expr {$yb + 1.1 + 2.0 + 0.38}]]
+set x [mos XMNS sg13_lv_nmos 2.0 2 {vss vz} {vx} $x0 $yb vss]
+set x [mos XMKA sg13_lv_nmos 2.0 0.5 {vss outp} {vz} [expr {$x + 2.0}] $yb vss]
+set x [mos XMKB sg13_lv_nmos 2.0 0.5 {vss outn} {vz} [expr {$x + 2.0}] $yb vss]
+tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+draw_buses
+set yb $top
+
+# DEGENERATION RESISTORS
+# Drawn along x, 24 kohm each, heads on metal2 rising to their buses
+set top [buses {sa1 sa2 sb1 sb2} [expr {$yb + 1.0}]]
+set yr [expr {$yb + 0.6}]
+foreach inst {XRA XRB} left {sa1 sb1} right {sa2 sb2} xc [list [expr {$x0 + 25.0}] [expr {$x0 + 78.0}]] {
+    set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 46 bar 0 guard 0 doports 0]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent ${xc}um ${yr}um
+    identify $inst
+    foreach net [list $left $right] side {-1 1} {
+        set xh [expr {$xc + $side * 23.28}]
+        vwire metal2 $xh $yr [expr {$bus($net) + 0.15}]
+        via 2 $xh $bus($net)
+        lappend span($net) $xh
+    }
+}
+draw_buses
+set yb $top
+
+# DDA PAIRS
+# Each half of each device in its own well on its source, common centroid per pair
+set pitch_island 6.0
+foreach row {1 2} halves {{A1 A2 B1 B2} {A2 A1 B2 B1}} {
+    set top [buses {outp vcm outn vx vy sa1 sa2 sb1 sb2} [expr {$yb + 1.1 + $wd + 0.38}]]
+    set x $x0
+    foreach half $halves {
+        switch $half {
+            A1 {set d vx; set s sa1; set g outp; set name XMDA1}
+            A2 {set d vy; set s sa2; set g vcm;  set name XMDA2}
+            B1 {set d vx; set s sb1; set g outn; set name XMDB1}
+            B2 {set d vy; set s sb2; set g vcm;  set name XMDB2}
+        }
+        set xe [mos ${name}_$row sg13_lv_pmos $wd 0.5 [list $d $s $d] [list $g $g] $x $yb $s]
+        via 1 [expr {$x + 0.88}] [expr {$yb + 1.1 + $wd / 2.0}]
+        vwire metal2 [expr {$x + 0.88}] [expr {$yb + 1.1 + $wd / 2.0 - 0.15}] [expr {$bus($s) + 0.15}]
+        via 2 [expr {$x + 0.88}] $bus($s)
+        lappend span($s) [expr {$x + 0.88}]
+        tap n [expr {$x - 0.3}] $yb [expr {$xe + 0.3}] [expr {$yb + 0.5}]
+        rect nwell [expr {$x - 0.9}] [expr {$yb - 0.4}] [expr {$xe + 0.9}] [expr {$yb + 1.1 + $wd + 0.8}]
+        set x [expr {$x + $pitch_island}]
+    }
+    draw_buses
+    set yb $top
+}
+
+# PMOS TAILS
+set yb [expr {$yb + 0.6}]
+set ywell [expr {$yb - 0.6}]
+set top [buses {vbp sa1 sa2 sb1 sb2} [expr {$yb + 1.1 + $wt + 0.38}]]
+set contacts {vdd vdd}
+set gates {vdd}
+foreach unit {sa1 sa2 sb1 sb2 sb2 sb1 sa2 sa1} {
+    lappend contacts $unit vdd
+    lappend gates vbp vbp
+}
+lappend contacts vdd
+lappend gates vdd
+set xtail [mos tails sg13_lv_pmos $wt 0.5 $contacts $gates $x0 $yb vdd]
+tap n 14.8 $yb [expr {$xtail + 0.5}] [expr {$yb + 0.5}]
+draw_buses
+set yrail1 $yb
+set yb $top
+
+# FOLDING MIRROR, VCMFB DIODE AND PULL-UP
+set top [buses {vw vcmfb vsd vbc vbp vz} [expr {$yb + 1.1 + $wp + 0.38}]]
+set x [mos fold sg13_lv_pmos $wp 0.5 {vw vdd vcmfb vdd vw} {vw vw vw vw} $x0 $yb vdd]
+set x [mos diode sg13_lv_pmos $wp 0.5 {vdd vsd vcmfb vsd vdd vsd vcmfb vsd vdd} \
+    {vcmfb vbc vbc vcmfb vcmfb vbc vbc vcmfb} [expr {$x + 2.0}] $yb vdd]
+set x [mos XMPZ sg13_lv_pmos 1.0 4 {vdd vz} {vbp} [expr {$x + 2.0}] $yb vdd]
+tap n 14.8 $yb [expr {$x + 0.5}] [expr {$yb + 0.5}]
+draw_buses
+rect metal1 14.8 $yrail1 15.3 [expr {$yb + 0.5}]
+set yvdd [expr {$yb + 0.25}]
+rect nwell 14.2 $ywell [expr {max($x, $xtail) + 1.2}] [expr {$yb + 1.1 + $wp + 0.8}]
+set yb $top
+
+draw_trunks
+
+# FEEDFORWARD CAPACITORS
+# Bottom plates on metal5 joined to vcmfb, top plates on TopMetal1 brought to the output trunks
+set yc [expr {$yb + 9.0}]
+set xa [expr {$x0 + 9.0}]
+set xb [expr {$xa + 20.0}]
+foreach inst {XCFA XCFB} xc [list $xa $xb] {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w 14.14 l 14.14 doports 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${xc}um ${yc}um
+    identify $inst
+}
+rect metal5 [expr {$trunk(vcmfb) - 0.5}] [expr {$yc - 7.67}] [expr {$xb + 7.67}] [expr {$yc - 6.67}]
+vwire metal4 $trunk(vcmfb) [lindex $trunk_y(vcmfb) end] [expr {$yc - 7.17}] 0.3
+via 4 $trunk(vcmfb) [expr {$yc - 7.17}]
+
+proc topvia {x y} {
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via 4 $x $y
+}
+vwire metal4 $trunk(outp) [lindex $trunk_y(outp) end] $yc 0.3
+topvia $trunk(outp) $yc
+rect metal6 [expr {$trunk(outp) - 1.0}] [expr {$yc - 1.0}] [expr {$xa - 5.0}] [expr {$yc + 1.0}]
+vwire metal4 $trunk(outn) [lindex $trunk_y(outn) end] [expr {$yc + 10.0}] 0.3
+topvia $trunk(outn) [expr {$yc + 10.0}]
+rect metal6 [expr {$trunk(outn) - 1.0}] [expr {$yc + 9.0}] [expr {$xb + 1.0}] [expr {$yc + 11.0}]
+rect metal6 [expr {$xb - 1.0}] [expr {$yc + 5.0}] [expr {$xb + 1.0}] [expr {$yc + 11.0}]
+
+# VSS RING
+set cell_h [expr {$yc + 13.0}]
+tap p 0 0 $cell_w 1.0
+tap p 0 [expr {$cell_h - 1.0}] $cell_w $cell_h
+tap p 0 0 1.0 $cell_h
+tap p [expr {$cell_w - 1.0}] 0 $cell_w $cell_h
+
+# PORTS
+label_port vdd metal1 15.05 [expr {$yrail1 + 1.0}] 1
+label_port vss metal1 0.05 [expr {$cell_h / 2.0}] 2
+foreach net {outp outn vcm vbp vbc vcmfb} index {3 4 5 6 7 8} {
+    label_port $net metal4 $trunk($net) [expr {[lindex $trunk_y($net) 0] + 0.3}] $index
+}
+
+finish giecol_cmfb
