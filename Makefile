@@ -29,7 +29,7 @@ $(BENCHES):
 
 # DRAWN CELLS
 # Magic writes the GDS, then the rppd cells get the EXTBlock layer that Magic leaves out.
-DRAWN  := giecol_cmfb
+DRAWN  := giecol_cmfb giecol_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 

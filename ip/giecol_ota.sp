@@ -50,15 +50,4 @@ XMOB1 vsb vcmfb vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=16.8p ad=16.8p ps=84u 
 XMOB2 vsb vcmfb vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=16.8p ad=16.8p ps=84u pd=84u $ as XMOA2
 XMOB3 vsb vcmfb vdd vdd sg13_lv_pmos w=56u l=0.5u ng=7 as=16.8p ad=16.8p ps=84u pd=84u $ as XMOA3
 XMCB outn vbc vsb vdd sg13_lv_pmos w=168u l=0.5u ng=21 as=50.4p ad=50.4p ps=252u pd=252u $ as XMCA
-
-* WIRE LOADS
-XCW1 vda vss cparasitic c=20f $ estimated wire load
-XCW2 vdb vss cparasitic c=20f $ estimated wire load
-XCW3 vga vss cparasitic c=15f $ estimated wire load
-XCW4 vgb vss cparasitic c=15f $ estimated wire load
-XCW5 vca vss cparasitic c=5f $ estimated wire load
-XCW6 vcb vss cparasitic c=5f $ estimated wire load
-XCW7 vsp vss cparasitic c=20f $ estimated wire load
-XCW8 outp vss cparasitic c=20f $ estimated wire load
-XCW9 outn vss cparasitic c=20f $ estimated wire load
 .ends giecol_ota

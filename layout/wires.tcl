@@ -49,7 +49,12 @@ proc label_port {name layer x y index} {
 # tap rail. Contacts and gates on the rail net drop to it, the others rise on
 # metal2 to their bus on metal3. bus(NET) holds the bus heights of the band,
 # span(NET) collects the x extent each bus must cover.
-proc mos {inst type w l contacts gates x0 yb rail} {
+#
+# Below a pitch of 0.8 um a gate stub cannot pass between two contact stubs, so
+# such rows take strap = 1: the pads of each run of equal gates are joined on
+# metal1 and rise at the run's rail contacts, or drop to the rail beyond the row
+# ends when the gates are on the rail themselves.
+proc mos {inst type w l contacts gates x0 yb rail {strap 0}} {
     global bus span
     set nf [llength $gates]
     set pitch [expr {$l + 0.38}]
@@ -74,8 +79,45 @@ proc mos {inst type w l contacts gates x0 yb rail} {
         incr j
     }
 
-    set k 0
     set yg [expr {$yd + $w / 2.0 + 0.26}]
+    if {$strap} {
+        set first 0
+        for {set k 1} {$k <= $nf} {incr k} {
+            if {$k < $nf && [lindex $gates $k] eq [lindex $gates $first]} continue
+            set net [lindex $gates $first]
+            set xa [expr {$x0 + $first * $pitch + 0.19}]
+            set xb [expr {$x0 + $k * $pitch - 0.19}]
+            if {$net eq $rail} {
+                if {$first == 0} {set xa [expr {$x0 - 0.8}]}
+                if {$k == $nf} {set xb [expr {$x0 + $nf * $pitch + 0.8}]}
+            }
+            rect metal1 $xa [expr {$yg - 0.12}] $xb [expr {$yg + 0.12}]
+            set drops {}
+            if {$net eq $rail} {
+                if {$first == 0} {lappend drops [expr {$x0 - 0.6}]}
+                if {$k == $nf} {lappend drops [expr {$x0 + $nf * $pitch + 0.6}]}
+            }
+            foreach xg $drops {
+                rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+                vwire metal2 $xg [expr {$yg + 0.15}] [expr {$yb + 0.1}]
+                via 1 $xg [expr {$yb + 0.25}]
+            }
+            if {$net ne $rail} {
+                for {set j [expr {$first + 1}]} {$j < $k} {incr j} {
+                    if {[lindex $contacts $j] ne $rail} continue
+                    set xg [expr {$x0 + $j * $pitch}]
+                    rect via1 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+                    vwire metal2 $xg [expr {$yg - 0.15}] [expr {$bus($net) + 0.15}]
+                    via 2 $xg $bus($net)
+                    lappend span($net) $xg
+                }
+            }
+            set first $k
+        }
+        return [expr {$x0 + $nf * $pitch}]
+    }
+
+    set k 0
     foreach net $gates {
         set xg [expr {$x0 + ($k + 0.5) * $pitch}]
         rect metal1 [expr {$xg - 0.22}] [expr {$yg - 0.12}] [expr {$xg + 0.22}] [expr {$yg + 0.12}]
@@ -93,15 +135,18 @@ proc mos {inst type w l contacts gates x0 yb rail} {
     return [expr {$x0 + $nf * $pitch}]
 }
 
-# Buses of a band: nets listed bottom up, the first 1.0 um above the tallest pad
+# Buses of a band: nets listed bottom up, the first 1.0 um above the tallest pad.
+# Nets joined by a slash (vga/vgb) share a height, one on each side of the axis.
 proc buses {nets ytop} {
     global bus span
     array unset bus
     array unset span
     set y [expr {$ytop + 1.0}]
-    foreach net $nets {
-        set bus($net) $y
-        set span($net) {}
+    foreach group $nets {
+        foreach net [split $group /] {
+            set bus($net) $y
+            set span($net) {}
+        }
         set y [expr {$y + 0.6}]
     }
     return [expr {$y + 0.5}]
@@ -112,16 +157,30 @@ proc draw_buses {} {
     global bus span trunk trunk_y
     foreach net [array names bus] {
         set xs $span($net)
+        if {[llength $xs] == 0} continue
         if {[info exists trunk($net)]} {
             lappend xs $trunk($net)
             via 3 $trunk($net) $bus($net)
             lappend trunk_y($net) $bus($net)
         }
-        if {[llength $xs] == 0} continue
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
         hwire metal3 $bus($net) [expr {$x0 - 0.15}] [expr {$x1 + 0.15}]
     }
+}
+
+# Via stack from a metal1 rail up to a trunk
+proc rail_to_trunk {net yb} {
+    global trunk trunk_y
+    set x $trunk($net)
+    set y [expr {$yb + 0.25}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+    via 1 $x $y h
+    via 2 $x $y h
+    via 3 $x $y
+    lappend trunk_y($net) $y
 }
 
 # Trunks on metal4 from their lowest to their highest bus
@@ -150,4 +209,11 @@ proc finish {cell} {
     }
     gds write build/layout/$cell.gds
     quit -noprompt
+}
+
+# Port label on a bus, between its first two stubs
+proc bus_port {net index} {
+    global bus span
+    set xs [lsort -real -unique $span($net)]
+    label_port $net metal3 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $bus($net) $index
 }

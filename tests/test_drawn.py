@@ -11,7 +11,7 @@ POST = "benches/post_drawn_loop.py"
 
 
 # DECKS
-@pytest.mark.parametrize("deck", ["cmfb_loop.sp"])
+@pytest.mark.parametrize("deck", ["cmfb_loop.sp", "ota_loop.sp"])
 def test_drawn_deck_matches_top_level(deck):
     assert wiring_errors(ROOT / "benches" / deck, "") == []
 

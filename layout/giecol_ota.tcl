@@ -1,0 +1,268 @@
+source layout/wires.tcl
+
+load giecol_ota -force
+select top cell
+units microns
+snap internal
+
+# SIZES
+# Finger widths, lengths and counts follow ip/giecol_ota.sp. The counts are per
+# instance for the pair and the mirror halves, per side for the rest.
+set w_pair 4.0;  set l_pair 0.25; set n_pair 16   ;# eight instances, ABBA over BAAB
+set w_tail 4.0;  set l_tail 0.5;  set n_tail 84   ;# XMT
+set w_mir 5.0;   set l_mir 1.0;   set n_mir 6     ;# XM1x1, XM1x2, XM2x1, XM2x2
+set w_sh 5.0;    set l_sh 0.5;    set n_sh 400    ;# XM3x
+set w_co 5.0;    set l_co 0.35;   set n_co 40     ;# XM5x
+set w_cas 6.0;   set l_cas 2.0;   set n_cas 64    ;# XM4x
+set w_bias 4.0;  set l_bias 0.5;  set n_ms3 3; set n_ms5 6
+set w_out 8.0;   set l_out 0.5;   set n_src 21; set n_casc 21
+set cap_w 31.62  ;# XCDx
+
+# ROWS
+set sh_row 90    ;# shifter fingers a row
+set cas_row 32   ;# cascode fingers a row
+set tail_row 90  ;# tail fingers a row
+set gap 4.0      ;# between the two sides of a mirrored band
+
+proc pitch {l} {expr {$l + 0.38}}
+
+# The widest half decides the axis
+set half [expr {max(
+    (4 * $n_mir + 2) * [pitch $l_mir],
+    $sh_row * [pitch $l_sh],
+    ($n_sh % $sh_row) * [pitch $l_sh] + 2.0 + $n_co * [pitch $l_co],
+    $cas_row * [pitch $l_cas],
+    ($n_src + $n_casc) * [pitch $l_out],
+    $cap_w + 2.0) + $gap / 2.0}]
+set half [expr {max($half,
+    (min($n_tail, $tail_row) + 2) * [pitch $l_tail] / 2.0 + 4.0 + ($n_ms3 + $n_ms5 + 1) * [pitch $l_bias],
+    (4 * $n_pair + 2) * [pitch $l_pair] / 2.0)}]
+set axis [expr {ceil($half + 3.5)}]
+set cell_w [expr {2 * $axis}]
+
+# TRUNKS
+# Shared nets near the axis, each side's own nets mirrored about it
+set trunk(vsp) $axis
+set trunk(vss) [expr {$axis - 0.8}]
+set trunk(vdd) [expr {$axis + 0.8}]
+set k 0
+foreach a {vda vga vca vd2a outp cinp} b {vdb vgb vcb vd2b outn cinn} {
+    set trunk($a) [expr {$axis - 1.6 - 0.8 * $k}]
+    set trunk($b) [expr {$axis + 1.6 + 0.8 * $k}]
+    incr k
+}
+
+# Side B takes side A's nets through this map and its mirror image
+array set other {vda vdb vga vgb vca vcb vd2a vd2b outp outn vsa vsb cinp cinn}
+proc mirror_nets {nets} {
+    global other
+    set out {}
+    foreach net [lreverse $nets] {
+        lappend out [expr {[info exists other($net)] ? $other($net) : $net}]
+    }
+    return $out
+}
+
+# A device on side A, its inner end xin from the axis, and its image on side B
+proc pair_of {name type w l contacts gates xin yb rail {strap 0}} {
+    global axis
+    set width [expr {[llength $gates] * [pitch $l]}]
+    set railb [expr {[info exists ::other($rail)] ? $::other($rail) : $rail}]
+    mos ${name}A $type $w $l $contacts $gates [expr {$axis - $xin - $width}] $yb $rail $strap
+    mos ${name}B $type $w $l [mirror_nets $contacts] [mirror_nets $gates] [expr {$axis + $xin}] $yb $railb $strap
+    return [expr {$xin + $width}]
+}
+
+proc pad_top {yb w} {expr {$yb + 1.1 + $w + 0.38}}
+proc well {x0 y0 x1 y1} {rect nwell $x0 $y0 $x1 $y1}
+
+set yb 2.0
+
+# OUTPUT SOURCES AND CASCODES
+# Units of source, cascode, cascode, source share the vdd and output contacts
+set top [buses {vcmfb vbc vsa/vsb outp/outn} [pad_top $yb $w_out]]
+set contacts {vdd}
+set gates {}
+set n_o $n_src
+set n_c $n_casc
+while {$n_o >= 2 && $n_c >= 2} {
+    lappend contacts vsa outp vsa vdd
+    lappend gates vcmfb vbc vbc vcmfb
+    incr n_o -2
+    incr n_c -2
+}
+while {$n_o > 0 || $n_c > 0} {
+    if {$n_o > 0} {lappend gates vcmfb; lappend contacts vsa; incr n_o -1}
+    if {$n_c > 0} {lappend gates vbc; lappend contacts outp; incr n_c -1}
+}
+set xout [pair_of out sg13_lv_pmos $w_out $l_out $contacts $gates [expr {$gap / 2.0}] $yb vdd]
+tap n [expr {$axis - $xout - 0.3}] $yb [expr {$axis + $xout + 0.3}] [expr {$yb + 0.5}]
+well [expr {$axis - $xout - 1.2}] [expr {$yb - 0.4}] [expr {$axis + $xout + 1.2}] [expr {[pad_top $yb $w_out] + 0.4}]
+rail_to_trunk vdd $yb
+draw_buses
+bus_port vbc 8
+bus_port vcmfb 9
+set yb [expr {$top + 0.6}]
+
+# CASCODES
+set left $n_cas
+set row 0
+while {$left > 0} {
+    set n [expr {min($left, $cas_row)}]
+    set top [buses {vca/vcb vd2a/vd2b outp/outn} [pad_top $yb $w_cas]]
+    set contacts {vd2a}
+    set gates {}
+    for {set f 0} {$f < $n} {incr f} {
+        lappend gates vca
+        lappend contacts [expr {$f % 2 ? "vd2a" : "outp"}]
+    }
+    pair_of cas$row sg13_lv_nmos $w_cas $l_cas $contacts $gates [expr {$gap / 2.0}] $yb vss
+    tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+    draw_buses
+    set yb $top
+    incr left -$n
+    incr row
+}
+
+# MIRRORS
+# M1 and M2 halves in two-finger units, centroids together, a dummy at each end
+set top [buses {vga/vgb vda/vdb vd2a/vd2b} [pad_top $yb $w_mir]]
+set contacts {vss vss}
+set gates {vss}
+foreach unit [lrepeat [expr {$n_mir / 2}] 1 2 2 1] {
+    lappend contacts [expr {$unit == 1 ? "vda" : "vd2a"}] vss
+    lappend gates vga vga
+}
+lappend contacts vss
+lappend gates vss
+pair_of mir sg13_lv_nmos $w_mir $l_mir $contacts $gates [expr {$gap / 2.0}] $yb vss
+tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+rail_to_trunk vss $yb
+draw_buses
+set yb [expr {$top + 0.6}]
+
+# SHIFTERS AND COMPANIONS
+# Wells on VD, gates on VD through the rail, so every gate drops to it
+set ysh $yb
+set left $n_sh
+set row 0
+while {$left > 0} {
+    set n [expr {min($left, $sh_row)}]
+    set top [buses {vss vga/vgb vca/vcb} [pad_top $yb $w_sh]]
+    set contacts {vss}
+    set gates {}
+    for {set f 0} {$f < $n} {incr f} {
+        lappend gates vda
+        lappend contacts [expr {$f % 2 ? "vss" : "vga"}]
+    }
+    set xin [pair_of sh$row sg13_lv_pmos $w_sh $l_sh $contacts $gates [expr {$gap / 2.0}] $yb vda]
+    incr left -$n
+    if {$left == 0} {
+        set contacts {vss}
+        set gates {}
+        for {set f 0} {$f < $n_co} {incr f} {
+            lappend gates vda
+            lappend contacts [expr {$f % 2 ? "vss" : "vca"}]
+        }
+        set xin [pair_of co sg13_lv_pmos $w_co $l_co $contacts $gates [expr {$xin + 2.0}] $yb vda 1]
+    }
+    tap n [expr {$axis - $xin - 1.0}] $yb [expr {$trunk(vda) + 0.3}] [expr {$yb + 0.5}]
+    tap n [expr {$trunk(vdb) - 0.3}] $yb [expr {$axis + $xin + 1.0}] [expr {$yb + 0.5}]
+    rail_to_trunk vda $yb
+    rail_to_trunk vdb $yb
+    draw_buses
+    set yb $top
+    incr row
+}
+set xsh [expr {max($sh_row * [pitch $l_sh], $xin) + $gap / 2.0}]
+well [expr {$axis - $xsh - 1.6}] [expr {$ysh - 0.4}] [expr {$trunk(vda) + 0.7}] [expr {$yb - 1.8}]
+well [expr {$trunk(vdb) - 0.7}] [expr {$ysh - 0.4}] [expr {$axis + $xsh + 1.6}] [expr {$yb - 1.8}]
+set ycap [expr {($ysh + $yb) / 2.0}]
+set yb [expr {$yb + 0.6}]
+
+# TAIL AND BIAS SOURCES
+set top [buses {vbp vsp vga/vgb vca/vcb} [pad_top $yb $w_tail]]
+set ytail $yb
+set contacts {vdd vdd}
+set gates {vdd}
+for {set f 0} {$f < $n_tail} {incr f} {
+    lappend gates vbp
+    lappend contacts [expr {$f % 2 ? "vdd" : "vsp"}]
+}
+lappend contacts vdd
+lappend gates vdd
+set width [expr {($n_tail + 2) * [pitch $l_tail]}]
+mos tail sg13_lv_pmos $w_tail $l_tail $contacts $gates [expr {$axis - $width / 2.0}] $yb vdd
+set xin [expr {$width / 2.0 + 2.0}]
+set xin [pair_of ms3 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vga vdd vga vdd vga vdd vga} 0 $n_ms3] \
+    [lrepeat $n_ms3 vbp] $xin $yb vdd]
+set xin [pair_of ms5 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vca vdd vca vdd vca vdd vca} 0 $n_ms5] \
+    [lrepeat $n_ms5 vbp] [expr {$xin + 2.0}] $yb vdd]
+tap n [expr {$axis - $xin - 0.3}] $yb [expr {$axis + $xin + 0.3}] [expr {$yb + 0.5}]
+well [expr {$axis - $xin - 1.2}] [expr {$yb - 0.4}] [expr {$axis + $xin + 1.2}] [expr {[pad_top $yb $w_tail] + 0.4}]
+rail_to_trunk vdd $yb
+draw_buses
+bus_port vbp 7
+set yb [expr {$top + 0.6}]
+
+# INPUT PAIR
+# Each instance in two-finger units on a shared vsp source, a dummy at each end of each row
+set ypair $yb
+foreach row {1 2} order {{A1 B1 B2 A2} {B3 A3 A4 B4}} {
+    set top [buses {cinp cinn vda vdb} [pad_top $yb $w_pair]]
+    set contacts {vsp vsp}
+    set gates {vsp}
+    foreach inst $order {
+        set side [string index $inst 0]
+        for {set u 0} {$u < $n_pair / 2} {incr u} {
+            lappend contacts [expr {$side eq "A" ? "vda" : "vdb"}] vsp
+            lappend gates {*}[lrepeat 2 [expr {$side eq "A" ? "cinp" : "cinn"}]]
+        }
+    }
+    lappend contacts vsp
+    lappend gates vsp
+    set width [expr {[llength $gates] * [pitch $l_pair]}]
+    mos pair$row sg13_lv_pmos $w_pair $l_pair $contacts $gates [expr {$axis - $width / 2.0}] $yb vsp 1
+    tap n [expr {$axis - $width / 2.0 - 1.0}] $yb [expr {$axis + $width / 2.0 + 1.0}] [expr {$yb + 0.5}]
+    rail_to_trunk vsp $yb
+    draw_buses
+    set yb $top
+}
+well [expr {$axis - $width / 2.0 - 1.6}] [expr {$ypair - 0.4}] [expr {$axis + $width / 2.0 + 1.6}] [expr {$yb - 1.8}]
+
+draw_trunks
+
+# VD CAPACITORS
+# Over the shifters, bottom plates on vss, top plates brought to the VD trunks
+set plate [expr {$cap_w / 2.0 + 0.6}]
+foreach inst {XCDA XCDB} side {-1 1} net {vda vdb} dy {0 4.0} {
+    set xc [expr {$axis + $side * ($plate + 4.0)}]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_w doports 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${xc}um ${ycap}um
+    identify $inst
+    set ystrap [expr {$ycap + $dy}]
+    vwire metal4 $trunk($net) [lindex [lsort -real $trunk_y($net)] end] $ystrap 0.3
+    rect metal5 [expr {$trunk($net) - 0.5}] [expr {$ystrap - 0.5}] [expr {$trunk($net) + 0.5}] [expr {$ystrap + 0.5}]
+    rect via5 [expr {$trunk($net) - 0.31}] [expr {$ystrap - 0.31}] [expr {$trunk($net) + 0.31}] [expr {$ystrap + 0.31}]
+    via 4 $trunk($net) $ystrap
+    rect metal6 [expr {min($trunk($net), $xc) - 1.0}] [expr {$ystrap - 1.0}] [expr {max($trunk($net), $xc) + 1.0}] [expr {$ystrap + 1.0}]
+    set ybot [expr {$ycap - $plate + 0.5}]
+    rect metal5 [expr {min($trunk(vss), $xc) - 0.5}] [expr {$ybot - 0.5}] [expr {max($trunk(vss), $xc) + 0.5}] [expr {$ybot + 0.5}]
+}
+via 4 $trunk(vss) [expr {$ycap - $plate + 0.5}]
+
+# VSS RING
+set cell_h [expr {$yb + 1.0}]
+tap p 0 0 $cell_w 1.0
+tap p 0 [expr {$cell_h - 1.0}] $cell_w $cell_h
+tap p 0 0 1.0 $cell_h
+tap p [expr {$cell_w - 1.0}] 0 $cell_w $cell_h
+
+# PORTS
+label_port vdd metal4 $trunk(vdd) [expr {[lindex [lsort -real $trunk_y(vdd)] 0] + 0.3}] 1
+label_port vss metal1 0.05 [expr {$cell_h / 2.0}] 2
+foreach net {cinp cinn outp outn} index {3 4 5 6} {
+    label_port $net metal4 $trunk($net) [expr {[lindex [lsort -real $trunk_y($net)] 0] + 0.3}] $index
+}
+finish giecol_ota
