@@ -64,7 +64,7 @@ foreach row {1 2} counts {{M 8 X 5 Y 5 W 3} {M 7 X 5 Y 5 W 3}} {
     set order [spread $counts]
     if {$row == 2} {set order [lreverse $order]}
     lassign [load_row $order] contacts gates
-    set top [buses {vx vy vcmfb vw} [expr {$yb + 1.1 + $wn + 0.38}]]
+    set top [buses {vx vy vcmfb vw} [expr {$yb + 1.1 + $wn + 0.38}] 1.5]
     mos loads$row sg13_lv_nmos $wn 2 $contacts $gates $x0 $yb vss
     tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
     draw_buses

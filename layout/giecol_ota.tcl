@@ -45,6 +45,7 @@ set cell_w [expr {2 * $axis}]
 set trunk(vsp) $axis
 set trunk(vss) [expr {$axis - 0.8}]
 set trunk(vdd) [expr {$axis + 0.8}]
+set trunk(vbp) [expr {$axis - 6.4}]
 set k 0
 foreach a {vda vga vca vd2a outp cinp} b {vdb vgb vcb vd2b outn cinn} {
     set trunk($a) [expr {$axis - 1.6 - 0.8 * $k}]
@@ -181,29 +182,45 @@ set ycap [expr {($ysh + $yb) / 2.0}]
 set yb [expr {$yb + 0.6}]
 
 # TAIL AND BIAS SOURCES
-set top [buses {vbp vsp vga/vgb vca/vcb} [pad_top $yb $w_tail]]
+# The tail in rows of tail_row fingers with a dummy at each end, the bias sources beside the first
 set ytail $yb
-set contacts {vdd vdd}
-set gates {vdd}
-for {set f 0} {$f < $n_tail} {incr f} {
-    lappend gates vbp
-    lappend contacts [expr {$f % 2 ? "vdd" : "vsp"}]
+set left $n_tail
+set xwell 0.0
+while {$left > 0} {
+    set n [expr {min($left, $tail_row)}]
+    if {$left == $n_tail} {
+        set top [buses {vbp vsp vga/vgb vca/vcb} [pad_top $yb $w_tail]]
+    } else {
+        set top [buses {vbp vsp} [pad_top $yb $w_tail]]
+    }
+    set contacts {vdd vdd}
+    set gates {vdd}
+    for {set f 0} {$f < $n} {incr f} {
+        lappend gates vbp
+        lappend contacts [expr {$f % 2 ? "vdd" : "vsp"}]
+    }
+    lappend contacts vdd
+    lappend gates vdd
+    set width [expr {($n + 2) * [pitch $l_tail]}]
+    mos tail$left sg13_lv_pmos $w_tail $l_tail $contacts $gates [expr {$axis - $width / 2.0}] $yb vdd
+    set xin [expr {$width / 2.0}]
+    if {$left == $n_tail} {
+        set xin [pair_of ms3 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vga vdd vga vdd vga vdd vga} 0 $n_ms3] \
+            [lrepeat $n_ms3 vbp] [expr {$xin + 2.0}] $yb vdd]
+        set xin [pair_of ms5 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vca vdd vca vdd vca vdd vca} 0 $n_ms5] \
+            [lrepeat $n_ms5 vbp] [expr {$xin + 2.0}] $yb vdd]
+    }
+    set xwell [expr {max($xwell, $xin)}]
+    tap n [expr {$axis - $xin - 0.3}] $yb [expr {$axis + $xin + 0.3}] [expr {$yb + 0.5}]
+    rail_to_trunk vdd $yb
+    draw_buses
+    if {$left == $n_tail} {bus_port vbp 7}
+    set ylast $yb
+    set yb $top
+    incr left -$n
 }
-lappend contacts vdd
-lappend gates vdd
-set width [expr {($n_tail + 2) * [pitch $l_tail]}]
-mos tail sg13_lv_pmos $w_tail $l_tail $contacts $gates [expr {$axis - $width / 2.0}] $yb vdd
-set xin [expr {$width / 2.0 + 2.0}]
-set xin [pair_of ms3 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vga vdd vga vdd vga vdd vga} 0 $n_ms3] \
-    [lrepeat $n_ms3 vbp] $xin $yb vdd]
-set xin [pair_of ms5 sg13_lv_pmos $w_bias $l_bias [lrange {vdd vca vdd vca vdd vca vdd vca} 0 $n_ms5] \
-    [lrepeat $n_ms5 vbp] [expr {$xin + 2.0}] $yb vdd]
-tap n [expr {$axis - $xin - 0.3}] $yb [expr {$axis + $xin + 0.3}] [expr {$yb + 0.5}]
-well [expr {$axis - $xin - 1.2}] [expr {$yb - 0.4}] [expr {$axis + $xin + 1.2}] [expr {[pad_top $yb $w_tail] + 0.4}]
-rail_to_trunk vdd $yb
-draw_buses
-bus_port vbp 7
-set yb [expr {$top + 0.6}]
+well [expr {$axis - $xwell - 1.2}] [expr {$ytail - 0.4}] [expr {$axis + $xwell + 1.2}] [expr {[pad_top $ylast $w_tail] + 0.4}]
+set yb [expr {$yb + 0.6}]
 
 # INPUT PAIR
 # Each instance in two-finger units on a shared vsp source, a dummy at each end of each row

@@ -137,7 +137,8 @@ proc mos {inst type w l contacts gates x0 yb rail {strap 0}} {
 
 # Buses of a band: nets listed bottom up, the first 1.0 um above the tallest pad.
 # Nets joined by a slash (vga/vgb) share a height, one on each side of the axis.
-proc buses {nets ytop} {
+# Long buses of sensitive nets take a wider pitch to cut their coupling.
+proc buses {nets ytop {pitch 0.6}} {
     global bus span
     array unset bus
     array unset span
@@ -147,7 +148,7 @@ proc buses {nets ytop} {
             set bus($net) $y
             set span($net) {}
         }
-        set y [expr {$y + 0.6}]
+        set y [expr {$y + $pitch}]
     }
     return [expr {$y + 0.5}]
 }
