@@ -1,4 +1,3 @@
-"""Add the EXTBlock layer (111/0) that Magic leaves out of every rppd cell of a GDS, in place."""
 import sys
 
 import klayout.db as db
@@ -8,6 +7,8 @@ SALBLOCK = (28, 0)
 EXTBLOCK = (111, 0)
 
 
+# Magic writes rppd without EXTBlock, and the kit's LVS then sees no resistor. The
+# layer is added over the resistor's pSD and SalBlock, as the kit's PCell draws it.
 def add_extblock(path):
     layout = db.Layout()
     layout.read(path)

@@ -1,4 +1,3 @@
-
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
