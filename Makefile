@@ -38,7 +38,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 

@@ -20,6 +20,8 @@ The n-taps of the two PMOS bands are joined by a Metal1 spine at x = 15 um, whic
 
 ## Failures met
 
+The first three were reported by Magic in `make layout`, by its own rule check and its label messages. The others came from `signoff run signoff/giecol_cmfb.toml --only drc,lvs`, whose area figure read 4.99e8 um2 with the oversized boundary, and from `signoff extract signoff/giecol_cmfb.toml giecol_cmfb`.
+
 - Magic's own rule check flagged M1.c1 on every tap strip, because Metal1 ended with the contact area. The tap helper now covers the whole strip with Metal1.
 - A trunk with a single bus (vbc) was 0.3 um long and broke M4.d (minimum area). Trunks are now at least 1 um long.
 - Port labels placed on a via were moved by Magic onto the via layer. They now sit on Metal4 between two vias, and on Metal1 of the ring and of the vdd spine.

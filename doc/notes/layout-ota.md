@@ -21,6 +21,8 @@ Rows whose finger pitch is under 0.8 um (the pair at l = 0.25 um and the compani
 
 ## Failures met
 
+All four were reported by Magic's own rule check in `make layout`, which writes no GDS while it finds an error.
+
 - Magic's rule check found 3456 Metal2 spacing errors (M2.b) in the pair and companion rows, where gate and contact stubs stood 0.32 um apart. The strapped gates above removed them.
 - The output band's n-well came 0.2 um from the vss ring (NW.f needs 0.24 um). The first band now starts 2 um above the ring, and the axis keeps 3.5 um beyond the widest half.
 - A bus with a trunk but no stub in its band (vca in the first shifter rows) left a lone Metal3 via pad under M3.d. Such buses are now skipped.
@@ -39,7 +41,7 @@ After these, the first GDS passed the kit's DRC deck and matched the schematic (
 
 The whole run `signoff run signoff/giecol_ota.toml` gave 80.8 deg at ff_hot (worst, limit 60) and 83.4 to 86.5 deg elsewhere, and lvs caught the planted fault (`tests/faults/ota_mirror_unit_drain.patch`, one mirror unit in four wired as M2).
 
-The extraction holds every finger as its own device, 1382 of them against 35 lines in the schematic. One corner of `ota_loop` took 3 to 5 minutes on it against about 30 s on the schematic, and every row of `signoff/giecol.toml` now simulates this netlist.
+The extraction holds every finger as its own device, 1382 of them against 35 lines in the schematic. One corner of `ota_loop` took 3 to 5 minutes on it against about 30 s on the schematic, and every row of `signoff/giecol.toml` now simulates this netlist. `signoff sim signoff/giecol.toml row --corner tt` took 91 s with both drawn cells extracted against 12 s with `--schematic`. Its figures hardly moved: settling 118.0 ns against 115.7 ns, gain 3.967 and common-mode error 7.7 mV on both.
 
 ## Resizing
 
