@@ -11,11 +11,12 @@ set wt 4.0     ;# tail finger, l = 0.5
 set wd 5.0     ;# DDA finger, l = 0.5
 set wp 8.0     ;# folding mirror and vcmfb diode finger, l = 0.5
 set x0 16.0    ;# left edge of every row
-set cell_w 124.0
+set load_rows {11 10 10 10}  ;# units of two fingers a row, 41 in all
+set cell_w [expr {ceil($x0 + ([tcl::mathfunc::max {*}$load_rows] + 1) * 2 * 2.38 + 2.0)}]
 
 # TRUNKS
 set k 0
-foreach net {vx vy vcmfb vw vz outp outn vcm vbp vbc sa1 sa2 sb1 sb2} {
+foreach net {vx vy vcmfb vw vz outp vcm outn vbp vbc sa1 sa2 sb1 sb2} {
     set trunk($net) [expr {2.0 + 0.8 * $k}]
     incr k
 }
@@ -60,10 +61,15 @@ proc load_row {order} {
 set yb 1.6
 
 # NMOS LOADS
-foreach row {1 2} counts {{M 8 X 5 Y 5 W 3} {M 7 X 5 Y 5 W 3}} {
-    set order [spread $counts]
-    if {$row == 2} {set order [lreverse $order]}
-    lassign [load_row $order] contacts gates
+# One even spread of all units, cut into rows, every other row reversed
+set order [spread {M 15 X 10 Y 10 W 6}]
+set row 0
+foreach n $load_rows {
+    set units [lrange $order 0 [expr {$n - 1}]]
+    set order [lrange $order $n end]
+    if {$row % 2} {set units [lreverse $units]}
+    incr row
+    lassign [load_row $units] contacts gates
     set top [buses {vx vy vcmfb vw} [expr {$yb + 1.1 + $wn + 0.38}] 1.5]
     mos loads$row sg13_lv_nmos $wn 2 $contacts $gates $x0 $yb vss
     tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
@@ -81,10 +87,11 @@ draw_buses
 set yb $top
 
 # DEGENERATION RESISTORS
-# Drawn along x, 24 kohm each, heads on metal2 rising to their buses
-set top [buses {sa1 sa2 sb1 sb2} [expr {$yb + 1.0}]]
-set yr [expr {$yb + 0.6}]
-foreach inst {XRA XRB} left {sa1 sb1} right {sa2 sb2} xc [list [expr {$x0 + 25.0}] [expr {$x0 + 78.0}]] {
+# Drawn along x, 24 kohm each, one a band, heads on metal2 rising to their buses
+foreach inst {XRA XRB} left {sa1 sb1} right {sa2 sb2} {
+    set top [buses [list $left $right] [expr {$yb + 1.0}]]
+    set yr [expr {$yb + 0.6}]
+    set xc [expr {$x0 + 25.0}]
     set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 46 bar 0 guard 0 doports 0]
     box values 0 0 0 0
     getcell $cell 90 child 0 0 parent ${xc}um ${yr}um
@@ -95,15 +102,15 @@ foreach inst {XRA XRB} left {sa1 sb1} right {sa2 sb2} xc [list [expr {$x0 + 25.0
         via 2 $xh $bus($net)
         lappend span($net) $xh
     }
+    draw_buses
+    set yb $top
 }
-draw_buses
-set yb $top
 
 # DDA PAIRS
 # Each half of each device in its own well on its source, common centroid per pair
 set pitch_island 6.0
 foreach row {1 2} halves {{A1 A2 B1 B2} {A2 A1 B2 B1}} {
-    set top [buses {outp vcm outn vx vy sa1 sa2 sb1 sb2} [expr {$yb + 1.1 + $wd + 0.38}]]
+    set top [buses {outp vcm outn sa1 sa2 sb1 sb2 vx vy} [expr {$yb + 1.1 + $wd + 0.38}]]
     set x $x0
     foreach half $halves {
         switch $half {

@@ -1,6 +1,6 @@
 # CMFB layout
 
-The CMFB is drawn by `layout/giecol_cmfb.tcl`, which places the kit's Magic generators and draws its own wires. `make layout` runs Magic in batch, writes `build/layout/giecol_cmfb.gds` and then adds the rppd's EXTBlock layer (`layout/extblock.py`). The cell is 124 um by 107.8 um (13376 um2, the figure `giecol_cmfb.area_um2` of `signoff run signoff/giecol_cmfb.toml`).
+The CMFB is drawn by `layout/giecol_cmfb.tcl`, which places the kit's Magic generators and draws its own wires. `make layout` runs Magic in batch, writes `build/layout/giecol_cmfb.gds` and then adds the rppd's EXTBlock layer (`layout/extblock.py`). The cell is 76 um by 130.2 um (9909 um2, the figure `giecol_cmfb.area_um2` of `signoff run signoff/giecol_cmfb.toml`).
 
 ## Floorplan
 
@@ -8,9 +8,9 @@ Every device row is one generator cell with its fingers' gates contacted at the 
 
 | Band, bottom up | Contents |
 |---|---|
-| loads 1 and 2 | XMNX, XMNY, XMNM and XMNMY in two-finger units (l = 2 um), spread evenly over two rows, the second in reverse order, a dummy finger at each end, buses at a 1.5 um pitch |
+| loads 1 to 4 | XMNX, XMNY, XMNM and XMNMY in two-finger units (l = 2 um), one even spread of all 41 units cut into rows of 11, 10, 10 and 10, every other row reversed, a dummy finger at each end, buses at a 1.5 um pitch |
 | clamp | XMNS, XMKA, XMKB |
-| resistors | XRA and XRB along x, heads on Metal2 |
+| resistors | XRA and XRB along x, one a band, heads on Metal2 |
 | DDA 1 and 2 | each half of each DDA device (two fingers of 5 um) in its own n-well tied to its source: A1 A2 B1 B2 over A2 A1 B2 B1 |
 | tails | the four tails as two-finger units A1 A2 B1 B2 B2 B1 A2 A1, a dummy at each end, on the vdd well |
 | fold and diode | XMPW and XMPWM in one diffusion, XMPD and XMPDC stacked in another, XMPZ |
@@ -33,16 +33,18 @@ The dummies are shorted to their rail and are dropped by the sign-off's LVS.
 
 ## Extraction against the schematic
 
-The first layout had its load-row buses at the 0.6 um pitch of the other bands. `signoff extract` then gave vx 122 fF and vcmfb 110 fF of wiring capacitance, most of it between the parallel buses of vx, vy, vcmfb and vw, which run the full 105 um of the rows. At a 1.5 um pitch they fell to 100 fF and 69 fF, and the margin at ff_hot rose from 47.6 to 49.0 deg (`signoff sim signoff/giecol_cmfb.toml cmfb_loop --corner ff_hot`). The wider pitch costs 7 um of height.
+The first layout had two load rows of 105 um with their buses at the 0.6 um pitch of the other bands. `signoff extract` gave vx 122 fF and vcmfb 110 fF of wiring capacitance, most of it between the parallel buses of vx, vy, vcmfb and vw. At a 1.5 um pitch they fell to 100 fF and 69 fF, and the margin at ff_hot rose from 47.6 to 49.0 deg (`signoff sim signoff/giecol_cmfb.toml cmfb_loop --corner ff_hot`).
 
-`signoff sim signoff/giecol_cmfb.toml cmfb_loop` on the schematic (`--schematic`, without its former wire loads) against the whole run `signoff run signoff/giecol_cmfb.toml` on the final layout:
+The load rows were then cut into four, and the resistors put one a band, which took the cell from 124 um by 107.8 um (13376 um2) to its present size. The same run gave 48.2 deg at ff_hot. Two orderings were changed after `signoff extract` showed outn coupling to vx three times as much as outp did: the DDA bands now carry the vx and vy buses furthest from the output buses, and the vcm trunk lies between the outp and outn trunks.
+
+`signoff sim signoff/giecol_cmfb.toml cmfb_loop` on the schematic (`--schematic`, without its former wire loads) against the whole run `signoff run signoff/giecol_cmfb.toml -j 2` on the final layout:
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt | 59.3 deg | 58.0 deg |
-| ff_hot | 50.6 deg | 49.0 deg |
-| ss_cold | | 65.1 deg |
-| sf_hot | | 61.1 deg |
-| fs_cold | | 61.1 deg |
+| tt | 59.3 deg | 57.4 deg |
+| ff_hot | 50.6 deg | 48.4 deg |
+| ss_cold | | 64.5 deg |
+| sf_hot | | 60.5 deg |
+| fs_cold | | 60.5 deg |
 
-The extraction costs 1.3 to 1.6 degrees of common-mode margin. The worst corner stays ff_hot, 4 degrees above the limit of 45. In the same run lvs caught the planted fault (`tests/faults/cmfb_vw_copy_gate.patch`, the XMNMY units' gates on vx).
+The extraction costs about 2 degrees of common-mode margin. The worst corner stays ff_hot, 3.4 degrees above the limit of 45. In the same run lvs caught the planted fault (`tests/faults/cmfb_vw_copy_gate.patch`, the XMNMY units' gates on vx).
