@@ -26,11 +26,16 @@ set gap 4.0      ;# between the two sides of a mirrored band
 
 proc pitch {l} {expr {$l + 0.38}}
 
+# Two-finger units and end dummies need even counts here
+foreach n [list $n_pair $n_mir $n_tail $tail_row] {
+    if {$n % 2} {error "finger count $n must be even"}
+}
+
 # The widest half decides the axis
 set half [expr {max(
     (4 * $n_mir + 2) * [pitch $l_mir],
     $sh_row * [pitch $l_sh],
-    ($n_sh % $sh_row) * [pitch $l_sh] + 2.0 + $n_co * [pitch $l_co],
+    (($n_sh - 1) % $sh_row + 1) * [pitch $l_sh] + 2.0 + $n_co * [pitch $l_co],
     $cas_row * [pitch $l_cas],
     ($n_src + $n_casc) * [pitch $l_out],
     $cap_w + 2.0) + $gap / 2.0}]
