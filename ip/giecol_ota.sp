@@ -59,14 +59,4 @@ XMOB3 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u 
 XMOB4 vsb vcmfb vrb vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=7.2p ad=7.2p ps=49.8u pd=49.8u $ as XMOA4
 XMCB outn vbc vsb vdd sg13_lv_pmos w=320u l=0.5u ng=40 as=50.4p ad=48p ps=348.6u pd=332u $ as XMCA
 
-* WIRE LOADS
-XCW1 vda vss cparasitic c=20f $ estimated wire load
-XCW2 vdb vss cparasitic c=20f $ estimated wire load
-XCW3 vga vss cparasitic c=15f $ estimated wire load
-XCW4 vgb vss cparasitic c=15f $ estimated wire load
-XCW5 vca vss cparasitic c=5f $ estimated wire load
-XCW6 vcb vss cparasitic c=5f $ estimated wire load
-XCW7 vsp vss cparasitic c=20f $ estimated wire load
-XCW8 outp vss cparasitic c=20f $ estimated wire load
-XCW9 outn vss cparasitic c=20f $ estimated wire load
 .ends giecol_ota
