@@ -58,14 +58,15 @@ def step_edge(t, v):
 
 
 def settling_time(t, y, t_edge, band_frac=1e-3, final_window=100e-9, before_window=20e-9):
-    """Time from t_edge to the last exit of y from the band around its final value."""
+    """Time from t_edge to the last exit of y from a band of band_frac times its final value."""
     t, y = _as_arrays(t, y)
     final = _window_mean(t, y, t[-1] - final_window, t[-1])
     before = _window_mean(t, y, t_edge - before_window, t_edge)
-    step = final - before
-    if step == 0:
+    if final == before:
         raise MeasureError("no step at the edge")
-    band = band_frac * abs(step)
+    if final == 0:
+        raise MeasureError("final value is zero, so a band relative to it is empty")
+    band = band_frac * abs(final)
 
     outside = np.abs(y - final) > band
     if np.any(outside & (t >= t[-1] - final_window)):

@@ -36,15 +36,29 @@ def test_step_edge_without_step_fails():
 
 
 # SETTLING
+# The band is 0.1 % of the final value (0.25 mV at +0.25 V), not of the 0.5 V step, so a
+# step from -0.25 to +0.25 V takes TAU ln(2000) and one from 0 to 0.5 V takes TAU ln(1000).
 @pytest.mark.parametrize("direction", [1, -1])
 def test_settling_of_single_pole(direction):
     t, _, y, t_edge = single_pole(direction)
-    assert settling_time(t, y, t_edge) == pytest.approx(TAU * math.log(1000), rel=0.01)
+    assert settling_time(t, y, t_edge) == pytest.approx(TAU * math.log(2000), rel=0.01)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.25, 1000), (0.0, 2000), (-0.125, 4000)])
+def test_settling_band_follows_the_final_value(offset, expected):
+    t, _, y, t_edge = single_pole(1)
+    assert settling_time(t, y + offset, t_edge) == pytest.approx(TAU * math.log(expected), rel=0.01)
 
 
 def test_settling_band_scales():
     t, _, y, t_edge = single_pole(1)
-    assert settling_time(t, y, t_edge, band_frac=1e-2) == pytest.approx(TAU * math.log(100), rel=0.01)
+    assert settling_time(t, y, t_edge, band_frac=1e-2) == pytest.approx(TAU * math.log(200), rel=0.01)
+
+
+def test_settling_to_zero_fails():
+    t, _, y, t_edge = single_pole(1)
+    with pytest.raises(MeasureError):
+        settling_time(t, y - 0.25, t_edge)
 
 
 def test_settling_takes_last_exit():

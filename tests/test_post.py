@@ -50,7 +50,7 @@ def two_pole_margin(a0, f1, f2):
 @pytest.mark.parametrize("case", ["row_rising.raw", "row_falling.raw"])
 def test_row_single_pole(tmp_path, case):
     values = figures(run("benches/post_row.py", bench_folder(tmp_path, row=case)))
-    assert values["t_settle_ns"] == pytest.approx(20 * math.log(1000), rel=0.01)
+    assert values["t_settle_ns"] == pytest.approx(20 * math.log(2000), rel=0.01)
     assert values["gain"] == pytest.approx(4.0, rel=1e-3)
     assert values["vocm_err_mv"] == pytest.approx(5.0, rel=1e-3)
     assert values["idd_ma"] == pytest.approx(0.5, rel=1e-3)
