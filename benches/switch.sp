@@ -16,10 +16,11 @@ VIPN ron_inn 0 0.401
 XON vdd 0 ron_in ron_inn ron_sum ron_sumn ron_out ron_out vcm on off on off on off on off giecol_fbnet
 
 * LEAKAGE INTO CINP
-* Every switch on the summing nodes is open and the outputs sit 50 mV away.
+* Every switch on the summing nodes is open and the outputs sit at the ends of the swing,
+* so the reset switch sees the 0.125 V it holds off at full scale.
 VLS leak_sum 0 0.4
 VLSN leak_sumn 0 0.4
-VLO leak_out 0 0.45
+VLO leak_out 0 0.525
 VLI leak_in 0 0.4
 XLEAK vdd 0 leak_in leak_in leak_sum leak_sumn leak_out leak_out vcm off on on off on off off on giecol_fbnet
 
@@ -50,7 +51,7 @@ let leak_above = abs(i(VLS))
 print r_reset_ohm r_input_ohm r_short_ohm r_bus_ohm r_bias_ohm
 
 * LEAKAGE, OUTPUTS BELOW
-alter VLO dc=0.35
+alter VLO dc=0.275
 op
 let leak_above = op1.leak_above
 let leak_below = abs(i(VLS))
