@@ -228,3 +228,14 @@ def worst_corner(values, sense):
     pick = max if sense == "max" else min
     corner = pick(values, key=lambda name: values[name])
     return corner, values[corner]
+
+
+def furthest_from(values, centre):
+    """Name and value of the figure furthest from centre, given as a dict name -> value."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"value at {name} is not finite")
+    name = max(values, key=lambda key: abs(values[key] - centre))
+    return name, values[name]
