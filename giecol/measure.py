@@ -239,3 +239,83 @@ def furthest_from(values, centre):
             raise MeasureError(f"value at {name} is not finite")
     name = max(values, key=lambda key: abs(values[key] - centre))
     return name, values[name]
+
+
+def fit_rational(f, H, zeros, poles):
+    """Least-squares fit of N(s)/D(s), D(0) = 1, to a complex response; returns (zeros, poles, rms) in rad/s.
+
+    The linear fit of Levy starts a least-squares refinement of the relative error.
+    """
+    from scipy.optimize import least_squares
+
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    H = np.asarray(H, dtype=complex)
+    scale = 2 * np.pi * math.sqrt(f[0] * f[-1])
+    x = s / scale
+    weight = 1 / np.abs(H)
+
+    columns = [x ** k for k in range(zeros + 1)] + [-(x ** k) * H for k in range(1, poles + 1)]
+    matrix = np.column_stack(columns) * weight[:, None]
+    target = H * weight
+    start, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                np.concatenate([target.real, target.imag]), rcond=None)
+
+    def model(p):
+        numerator = np.polyval(p[zeros::-1], x)
+        denominator = np.polyval(np.concatenate((p[:zeros:-1], [1.0])), x)
+        return numerator / denominator
+
+    def residual(p):
+        error = (model(p) - H) * weight
+        return np.concatenate([error.real, error.imag])
+
+    p = least_squares(residual, start, x_scale="jac", max_nfev=2000).x
+    rms = float(np.sqrt(np.mean(np.abs(model(p) - H) ** 2 * weight ** 2)))
+    zero_roots = np.roots(p[zeros::-1]) * scale
+    pole_roots = np.roots(np.concatenate((p[:zeros:-1], [1.0]))) * scale
+    return zero_roots, pole_roots, rms
+
+
+def pole_pair(f, H, orders=((1, 2), (2, 3)), band_db=20, max_rms=0.01):
+    """Q and natural frequency (Hz) of the dominant pole pair of a low-pass response.
+
+    The fit runs from the first point up to where |H| first falls band_db below it. Each
+    (zeros, poles) order is tried in turn and the first that leaves at most max_rms relative
+    error is kept. The pair is the lowest complex pair, or the two lowest real poles when
+    none is complex. Returns (q, natural frequency, rms error, order).
+    """
+    f, H = np.asarray(f, dtype=float), np.asarray(H, dtype=complex)
+    if f.ndim != 1 or H.shape != f.shape:
+        raise MeasureError("frequency and response must be vectors of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(H))):
+        raise MeasureError("response holds NaN or infinite values")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(H == 0):
+        raise MeasureError("response is zero at some frequency")
+
+    below = np.nonzero(np.abs(H) < abs(H[0]) * 10 ** (-band_db / 20))[0]
+    end = below[0] if len(below) else len(f)
+    errors = []
+    for zeros, poles in orders:
+        if end < 3 * (zeros + poles + 1):
+            raise MeasureError(f"only {end} points before the response falls {band_db} dB")
+        _, roots, rms = fit_rational(f[:end], H[:end], zeros, poles)
+        errors.append(f"{100 * rms:.2g} % with {zeros} zeros and {poles} poles")
+        if rms <= max_rms:
+            break
+    else:
+        raise MeasureError(f"no fit within {100 * max_rms:.2g} % rms error: {', '.join(errors)}")
+    if np.any(roots.real >= 0):
+        raise MeasureError("fit has a pole in the right half plane")
+
+    upper = roots[roots.imag > 1e-9 * np.abs(roots)]
+    if len(upper):
+        pole = upper[np.argmin(np.abs(upper))]
+        natural = abs(pole)
+        q = natural / (-2 * pole.real)
+    else:
+        first, second = sorted(-roots.real)[:2]
+        natural = math.sqrt(first * second)
+        q = natural / (first + second)
+    return float(q), float(natural / (2 * np.pi)), rms, (zeros, poles)

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, loop_margins,
-                            mean_current, settling_time, start_time, step_edge, step_gain, worst_corner)
+                            mean_current, pole_pair, settling_time, start_time, step_edge, step_gain,
+                            worst_corner)
 
 TAU = 20e-9
 
@@ -187,3 +188,70 @@ def test_worst_corner_both_orders_and_senses(order):
 def test_worst_corner_rejects_bad_sense():
     with pytest.raises(MeasureError):
         worst_corner({"tt": 1.0}, "largest")
+
+
+# POLE PAIR
+F0 = 40e6
+
+
+def mirror_transfer(q, zero=-35e6, cascode=True, f=None):
+    """Pole pair of quality q at F0 with one zero (negative: left half plane), and optionally
+    the cascode's pole at 200 MHz with its right-half-plane zero at 370 MHz."""
+    f = np.logspace(4, 10, 121) if f is None else f
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * F0
+    H = -0.96 * (1 - s / (2 * np.pi * zero)) / (1 + s / (q * w0) + (s / w0) ** 2)
+    if cascode:
+        H = H * (1 - s / (2 * np.pi * 370e6)) / (1 + s / (2 * np.pi * 200e6))
+    return f, H
+
+
+@pytest.mark.parametrize("q", [0.4, 0.6, 0.707, 0.9, 1.5, 3.0])
+@pytest.mark.parametrize("cascode", [False, True])
+def test_pole_pair_recovers_q(q, cascode):
+    f, H = mirror_transfer(q, cascode=cascode)
+    q_fit, natural, rms, order = pole_pair(f, H)
+    assert q_fit == pytest.approx(q, rel=0.02)
+    assert natural == pytest.approx(F0, rel=0.02)
+    assert rms < 1e-3
+    assert order == ((2, 3) if cascode else (1, 2))
+
+
+def test_pole_pair_with_right_half_plane_zero():
+    f, H = mirror_transfer(0.9, zero=300e6)
+    assert pole_pair(f, H)[0] == pytest.approx(0.9, rel=0.02)
+
+
+def test_pole_pair_two_real_poles():
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    H = 1 / ((1 + s / (2 * np.pi * 10e6)) * (1 + s / (2 * np.pi * 90e6)))
+    assert pole_pair(f, H)[0] == pytest.approx(math.sqrt(10 * 90) / 100, rel=0.02)
+
+
+def test_pole_pair_rejects_an_unstable_fit():
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * F0
+    H = 1 / (1 - s / (2 * w0) + (s / w0) ** 2)
+    with pytest.raises(MeasureError):
+        pole_pair(f, H)
+
+
+def test_pole_pair_rejects_a_poor_fit():
+    f, H = mirror_transfer(0.9)
+    with pytest.raises(MeasureError):
+        pole_pair(f, H, orders=((1, 2),))
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "zero"])
+def test_pole_pair_rejects_bad_input(bad):
+    f, H = mirror_transfer(0.9)
+    if bad == "nan":
+        H[5] = np.nan
+    elif bad == "short":
+        f, H = f[:5], H[:5]
+    else:
+        H[7] = 0
+    with pytest.raises(MeasureError):
+        pole_pair(f, H)

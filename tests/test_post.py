@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,6 +104,27 @@ def test_noise_floor(tmp_path):
     assert values["vn_in_nv"] == pytest.approx(math.sqrt(1.1) * 10, rel=0.005)
 
 
+# MIRROR
+def mirror_response(q):
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * 40e6
+    cascode = (1 - s / (2 * np.pi * 370e6)) / (1 + s / (2 * np.pi * 200e6))
+    return f, -0.96 * (1 + s / (2 * np.pi * 35e6)) / (1 + s / (q * w0) + (s / w0) ** 2) * cascode
+
+
+@pytest.mark.parametrize("q_a, q_b", [(0.6, 1.2), (1.2, 0.6)])
+def test_mirror_reports_the_worse_side(tmp_path, q_a, q_b):
+    f, transfer_a = mirror_response(q_a)
+    _, transfer_b = mirror_response(q_b)
+    write_raw(tmp_path / "mirror.raw", [("AC Analysis", [
+        ("frequency", "frequency", f), ("transfer_a", "notype", transfer_a), ("transfer_b", "notype", transfer_b)])])
+    values = figures(run("benches/post_mirror.py", tmp_path))
+    assert values["q_local"] == pytest.approx(1.2, rel=0.02)
+    assert values["q_local_a"] == pytest.approx(q_a, rel=0.02)
+    assert values["f_local_mhz"] == pytest.approx(40, rel=0.02)
+
+
 # DCOP
 DCOP_CELLS = """.subckt core vdd vss out
 XM3B vss vdb vgb vdb sg13_lv_pmos w=2u l=0.5u ng=1
@@ -158,6 +180,7 @@ def test_dcop_missing_input_fails(tmp_path, missing):
     ("benches/post_offset.py", "offset"),
     ("benches/post_loop.py", "loop"),
     ("benches/post_noise.py", "noise"),
+    ("benches/post_mirror.py", "mirror"),
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw", "empty.raw"])
 def test_bad_raw_file_fails(tmp_path, script, name, case):
