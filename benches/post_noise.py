@@ -9,10 +9,15 @@ from giecol.measure import density_at
 from giecol.rawfile import read_raw
 
 
+POINTS = ("balanced", "low", "high")  # outputs at 0, -0.25 and +0.25 V differential
+
+
 def measure():
     raw = read_raw(run_dir() / "noise.raw")
-    frequency, density = raw.with_scale("inoise_spectrum")
-    return {"vn_in_nv": density_at(frequency, density, 100e3) * 1e9}
+    density = {point: density_at(*raw.with_scale(f"vn_{point}"), 100e3) * 1e9 for point in POINTS}
+    figures = {f"vn_{point}_nv": value for point, value in density.items()}
+    figures["vn_in_nv"] = max(density.values())
+    return figures
 
 
 if __name__ == "__main__":
