@@ -1,10 +1,12 @@
 * giecol loop gain: Tian probes in the OTA output lines, amplify and reset phases, normal and input-short modes
 
 * Two copies of the blocks, wired as the top level wires them, differ only in the mode
-* held in their flops: normal (suffix none) and input-short (suffix _s). The only bench
-* elements between blocks are the probes and a noiseless bleed across each Cf, 1 kohm at
-* DC and 1 Tohm in the small-signal analyses, which holds each summing node at the output
-* it faces as the reset phase leaves it.
+* held in their flops: normal (suffix none) and input-short (suffix _s). Each copy has its
+* own vcm resistor, so the copies share only ideal sources and both can be driven in one
+* analysis. The only bench elements between blocks are the probes and a noiseless bleed
+* across each Cf, 1 kohm at DC and 1 Tohm in the small-signal analyses. Each bleed returns
+* through a bench offset, so the OTA itself holds the outputs at the balanced point or at
+* either end of the swing while the summing nodes stay at the common mode.
 *
 * The operating point is found by a transient from the .nodeset values (optran with every
 * other method off). A plain DC solve of these cells needs gmin stepping, which drops the
@@ -23,8 +25,10 @@ vprobep outp_o outp dc 0 ac 0
 vproben outn_o outn dc 0 ac 0
 iprobep 0 outp_o dc 0 ac 0
 iproben 0 outn_o dc 0 ac 0
-rbleedp cinp outn 1k ac=1e12 noisy=0
-rbleedn cinn outp 1k ac=1e12 noisy=0
+rbleedp cinp bleedp 1k ac=1e12 noisy=0
+rbleedn cinn bleedn 1k ac=1e12 noisy=0
+vswingp bleedp outn dc 0
+vswingn bleedn outp dc 0
 .nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
 + v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
@@ -32,8 +36,8 @@ rbleedn cinn outp 1k ac=1e12 noisy=0
 * INPUT-SHORT MODE
 xbias_s vdd 0 ibias_s vbp_s vbc_s vbp_rep_s vd_rep_s giecol_bias
 xota_s vdd 0 cinp_s cinn_s outp_o_s outn_o_s vbp_s vbc_s vcmfb_s giecol_ota
-xcmfb_s vdd 0 outp_s outn_s vcm vbp_s vbc_s vcmfb_s giecol_cmfb
-xfbnet_s vdd 0 inp_s inn_s cinp_s cinn_s outp_s outn_s vcm reset_s reset_b_s pedestal_s pedestal_b_s
+xcmfb_s vdd 0 outp_s outn_s vcm_s vbp_s vbc_s vcmfb_s giecol_cmfb
+xfbnet_s vdd 0 inp_s inn_s cinp_s cinn_s outp_s outn_s vcm_s reset_s reset_b_s pedestal_s pedestal_b_s
 + input_on_s input_on_b_s short_s short_b_s giecol_fbnet
 xmux_s vdd 0 outp_s outn_s vbp_rep_s vd_rep_s tbusp_s tbusn_s bus_out_s bus_out_b_s bus_bias_s bus_bias_b_s giecol_mux
 xctrl_s vdd 0 rst tm0_s tm1 reset_s reset_b_s pedestal_s pedestal_b_s input_on_s input_on_b_s short_s short_b_s
@@ -42,8 +46,10 @@ vprobep_s outp_o_s outp_s dc 0 ac 0
 vproben_s outn_o_s outn_s dc 0 ac 0
 iprobep_s 0 outp_o_s dc 0 ac 0
 iproben_s 0 outn_o_s dc 0 ac 0
-rbleedp_s cinp_s outn_s 1k ac=1e12 noisy=0
-rbleedn_s cinn_s outp_s 1k ac=1e12 noisy=0
+rbleedp_s cinp_s bleedp_s 1k ac=1e12 noisy=0
+rbleedn_s cinn_s bleedn_s 1k ac=1e12 noisy=0
+vswingp_s bleedp_s outn_s dc 0
+vswingn_s bleedn_s outp_s dc 0
 .nodeset v(xctrl_s.q0)={vdd} v(xctrl_s.q0_n)=0 v(xctrl_s.xflop0.net5)={vdd} v(xctrl_s.xflop0.net2)=0 v(xctrl_s.xflop0.net1)=0
 + v(xctrl_s.q1)=0 v(xctrl_s.q1_n)={vdd} v(xctrl_s.xflop1.net5)=0 v(xctrl_s.xflop1.net2)={vdd} v(xctrl_s.xflop1.net1)={vdd}
 .nodeset v(outp_s)=0.4 v(outn_s)=0.4 v(cinp_s)=0.4 v(cinn_s)=0.4
@@ -52,6 +58,7 @@ rbleedn_s cinn_s outp_s 1k ac=1e12 noisy=0
 vdd vdd 0 {vdd}
 vvcm vcmsrc 0 0.4
 rvcm vcmsrc vcm 100
+rvcm_s vcmsrc vcm_s 100
 iib ibias 0 10u
 rib ibias 0 10meg
 iib_s ibias_s 0 10u
@@ -76,78 +83,140 @@ cbn_s tbusn_s 0 10p
 
 .control
 set num_threads=1
-
-* OPERATING POINT CHECK
-* Summing nodes within 10 mV of the outputs they face, every switch control within 5 % of a rail.
 optran 0 0 0 1n 2u 0
 define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
-op
-let vs = v(vdd)
-set vsup = $&vs
-let bad = (abs(v(cinp) - v(outn)) gt 0.01) + (abs(v(cinn) - v(outp)) gt 0.01)
-let bad = bad + (abs(v(cinp_s) - v(outn_s)) gt 0.01) + (abs(v(cinn_s) - v(outp_s)) gt 0.01)
-let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
-let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
-let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
-let bad = bad + railbad(v(short_s), vs) + railbad(v(short_b_s), vs) + railbad(v(input_on_s), vs) + railbad(v(bus_out_s), vs)
-let bad = bad + (v(input_on) lt 0.5*vs) + (v(short_s) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
-echo "op_faults = $&bad"
-if bad gt 0
-  echo "operating point check failed, no loop gain written"
-  quit 1
+define outside(x, low, high) (x lt low) + (x gt high)
+
+* OPERATING POINT WINDOWS
+* From the design's own range over the five corners, with margin. A railed CMFB or a
+* starved tail falls outside them.
+set vsg_cmfb_min = 0.30
+set vsg_cmfb_max = 0.80
+set tail_min = 50e-6
+set tail_max = 400e-6
+
+* AMPLIFY PHASE: BALANCED, LOW END, HIGH END
+* Each point moves the bleed offsets by half the differential output, so outp - outn
+* ends at twice the offset. Point k runs four analyses, ac(4k+1) to ac(4k+4): voltage and
+* current injection differentially in both copies at once, then in common mode in the
+* normal copy. Its loop gains go to loop_k.raw.
+set index = 0
+foreach half 0 -0.125 0.125
+  let minus = -$half
+  set minus = "$&minus"
+  alter vswingp dc=$half
+  alter vswingn dc=$minus
+  alter vswingp_s dc=$half
+  alter vswingn_s dc=$minus
+  op
+  let vs = v(vdd)
+  set vsup = "$&vs"
+  let target = 2*$half
+  let cm = (v(outp) + v(outn))/2
+  let dm = v(outp) - v(outn)
+  let vsg_cmfb = v(vdd) - v(vcmfb)
+  let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+  let cm_s = (v(outp_s) + v(outn_s))/2
+  let dm_s = v(outp_s) - v(outn_s)
+  let vsg_cmfb_s = v(vdd) - v(vcmfb_s)
+  let tail_s = @n.xota_s.xmt.nsg13_lv_pmos[ids]
+  let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm - target) gt 0.01)
+  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
+  let bad = bad + (abs(cm_s - 0.4) gt 0.02) + (abs(dm_s - target) gt 0.01)
+  let bad = bad + outside(vsg_cmfb_s, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail_s), $tail_min, $tail_max)
+  let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
+  let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
+  let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
+  let bad = bad + railbad(v(short_s), vs) + railbad(v(short_b_s), vs) + railbad(v(input_on_s), vs) + railbad(v(bus_out_s), vs)
+  let bad = bad + (v(input_on) lt 0.5*vs) + (v(short_s) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
+  echo "operating point at $&target V: common mode $&cm and $&cm_s V, differential $&dm and $&dm_s V, vdd - vcmfb $&vsg_cmfb and $&vsg_cmfb_s V, tail $&tail and $&tail_s A, $&bad faults"
+  if bad gt 0
+    echo "operating point check failed, no loop gain written"
+    quit 1
+  end
+
+  alter vprobep acmag=1
+  alter vproben acmag=1
+  alter vproben acphase=180
+  alter vprobep_s acmag=1
+  alter vproben_s acmag=1
+  alter vproben_s acphase=180
+  ac dec 40 100 1g
+  alter vprobep acmag=0
+  alter vproben acmag=0
+  alter vprobep_s acmag=0
+  alter vproben_s acmag=0
+  alter iprobep acmag=1
+  alter iproben acmag=1
+  alter iproben acphase=180
+  alter iprobep_s acmag=1
+  alter iproben_s acmag=1
+  alter iproben_s acphase=180
+  ac dec 40 100 1g
+  alter iprobep_s acmag=0
+  alter iproben_s acmag=0
+  alter iproben acphase=0
+  alter vproben acphase=0
+  alter iprobep acmag=0
+  alter iproben acmag=0
+  alter vprobep acmag=1
+  alter vproben acmag=1
+  ac dec 40 100 1g
+  alter vprobep acmag=0
+  alter vproben acmag=0
+  alter iprobep acmag=1
+  alter iproben acmag=1
+  ac dec 40 100 1g
+  alter iprobep acmag=0
+  alter iproben acmag=0
+
+  * LOOP GAINS, T = (Tv Ti - 1)/(Tv + Ti + 2)
+  let run = 4*$index
+  let vrun = run + 1
+  let irun = run + 2
+  let cvrun = run + 3
+  let cirun = run + 4
+  set vrun = "$&vrun"
+  set irun = "$&irun"
+  set cvrun = "$&cvrun"
+  set cirun = "$&cirun"
+  let tv = -(ac{$vrun}.v(outp_o) - ac{$vrun}.v(outn_o))/(ac{$vrun}.v(outp) - ac{$vrun}.v(outn))
+  let il = (ac{$irun}.i(vprobep) - ac{$irun}.i(vproben))/2
+  let ti = (1 - il)/il
+  let t_dm = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -(ac{$vrun}.v(outp_o_s) - ac{$vrun}.v(outn_o_s))/(ac{$vrun}.v(outp_s) - ac{$vrun}.v(outn_s))
+  let il = (ac{$irun}.i(vprobep_s) - ac{$irun}.i(vproben_s))/2
+  let ti = (1 - il)/il
+  let t_short = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -(ac{$cvrun}.v(outp_o) + ac{$cvrun}.v(outn_o))/(ac{$cvrun}.v(outp) + ac{$cvrun}.v(outn))
+  let il = (ac{$cirun}.i(vprobep) + ac{$cirun}.i(vproben))/2
+  let ti = (1 - il)/il
+  let t_cm = (tv*ti - 1)/(tv + ti + 2)
+  let a_ol = (ac{$vrun}.v(outp_o) - ac{$vrun}.v(outn_o))/(ac{$vrun}.v(cinp) - ac{$vrun}.v(cinn))
+  settype notype t_dm t_short t_cm a_ol
+  write loop_{$index}.raw t_dm t_short t_cm a_ol
+  let index = $index + 1
+  set index = "$&index"
 end
 
-* DIFFERENTIAL, AMPLIFY PHASE, NORMAL MODE
-alter vprobep acmag=1
-alter vproben acmag=1
-alter vproben acphase=180
-ac dec 40 100 1g
-let a_ol = (v(outp_o) - v(outn_o))/(v(cinp) - v(cinn))
-alter vprobep acmag=0
-alter vproben acmag=0
-alter iprobep acmag=1
-alter iproben acmag=1
-alter iproben acphase=180
-ac dec 40 100 1g
-
-* COMMON MODE, AMPLIFY PHASE
-alter iprobep acmag=0
-alter iproben acmag=0
-alter iproben acphase=0
-alter vprobep acmag=1
-alter vproben acmag=1
-alter vproben acphase=0
-ac dec 40 100 1g
-alter vprobep acmag=0
-alter vproben acmag=0
-alter iprobep acmag=1
-alter iproben acmag=1
-ac dec 40 100 1g
-alter iprobep acmag=0
-alter iproben acmag=0
-
-* DIFFERENTIAL, AMPLIFY PHASE, INPUT-SHORT MODE
-alter vprobep_s acmag=1
-alter vproben_s acmag=1
-alter vproben_s acphase=180
-ac dec 40 100 1g
-alter vprobep_s acmag=0
-alter vproben_s acmag=0
-alter iprobep_s acmag=1
-alter iproben_s acmag=1
-alter iproben_s acphase=180
-ac dec 40 100 1g
-alter iprobep_s acmag=0
-alter iproben_s acmag=0
-
-* DIFFERENTIAL, RESET PHASE
+* RESET PHASE, BALANCED
+alter vswingp dc=0
+alter vswingn dc=0
 alter vrst dc=$vsup
 op
-let bad = (abs(v(cinp) - v(outn)) gt 0.01) + (abs(v(cinn) - v(outp)) gt 0.01) + (v(reset) lt 0.95*$vsup) + (v(pedestal) gt 0.05*$vsup)
+let cm = (v(outp) + v(outn))/2
+let dm = v(outp) - v(outn)
+let vsg_cmfb = v(vdd) - v(vcmfb)
+let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm) gt 0.01)
+let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
+let bad = bad + (v(reset) lt 0.95*$vsup) + (v(pedestal) gt 0.05*$vsup)
+echo "reset-phase operating point: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, tail $&tail A, $&bad faults"
 if bad gt 0
   echo "reset-phase operating point check failed, no loop gain written"
   quit 1
 end
+echo "op_faults = 0"
 alter vprobep acmag=1
 alter vproben acmag=1
 alter vproben acphase=180
@@ -158,26 +227,11 @@ alter iprobep acmag=1
 alter iproben acmag=1
 alter iproben acphase=180
 ac dec 40 100 1g
-
-* LOOP GAINS, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv = -(ac1.v(outp_o) - ac1.v(outn_o))/(ac1.v(outp) - ac1.v(outn))
-let il = (ac2.i(vprobep) - ac2.i(vproben))/2
-let ti = (1 - il)/il
-let t_dm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -(ac3.v(outp_o) + ac3.v(outn_o))/(ac3.v(outp) + ac3.v(outn))
-let il = (ac4.i(vprobep) + ac4.i(vproben))/2
-let ti = (1 - il)/il
-let t_cm = (tv*ti - 1)/(tv + ti + 2)
-let tv = -(ac5.v(outp_o_s) - ac5.v(outn_o_s))/(ac5.v(outp_s) - ac5.v(outn_s))
-let il = (ac6.i(vprobep_s) - ac6.i(vproben_s))/2
-let ti = (1 - il)/il
-let t_short = (tv*ti - 1)/(tv + ti + 2)
-let tv = -(ac7.v(outp_o) - ac7.v(outn_o))/(ac7.v(outp) - ac7.v(outn))
-let il = (ac8.i(vprobep) - ac8.i(vproben))/2
+let tv = -(ac13.v(outp_o) - ac13.v(outn_o))/(ac13.v(outp) - ac13.v(outn))
+let il = (ac14.i(vprobep) - ac14.i(vproben))/2
 let ti = (1 - il)/il
 let t_reset = (tv*ti - 1)/(tv + ti + 2)
-let a_ol = ac1.a_ol
-settype notype t_dm t_cm t_short t_reset a_ol
-write loop.raw t_dm t_reset t_cm t_short a_ol
+settype notype t_reset
+write loop_reset.raw t_reset
 .endc
 .end

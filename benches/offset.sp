@@ -11,9 +11,11 @@ rvcm vcmsrc vcm 100
 iib ibias 0 10u
 rib ibias 0 10meg
 
-* PIXEL AT ITS RESET LEVEL
-vsp sp 0 0.4
-vsn sn 0 0.4
+* PIXEL
+* At its reset level, then a -125 mV differential step 200 ns into the input-short
+* amplify phase. The shunt switches must keep it off Cin, so the bus must not move.
+vsp sp 0 pwl(0 0.4 700n 0.4 701n 0.3375)
+vsn sn 0 pwl(0 0.4 700n 0.4 701n 0.4625)
 rsp sp inp 2k
 rsn sn inn 2k
 
@@ -34,7 +36,7 @@ cbn tbusn 0 10p
 * short transient from these values, because a DC solve at ss_cold needs gmin and source
 * stepping and still fails at -20 C.
 .nodeset v(outp)=0.4 v(outn)=0.4 v(xdut.cinp)=0.4 v(xdut.cinn)=0.4
-.save v(outp) v(outn) v(tbusp) v(tbusn) v(rst)
+.save v(outp) v(outn) v(tbusp) v(tbusn) v(rst) v(sp) v(sn)
 
 .control
 set num_threads=1

@@ -7,27 +7,44 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol import post_main, run_dir
-from giecol.measure import loop_margins
+from giecol.measure import flat_gain, loop_margins
 from giecol.rawfile import read_raw
+
+POINTS = ("balanced", "low", "high")  # loop_0 to loop_2: outputs at 0, -0.25 and +0.25 V differential
+SWING_ENDS = ("low", "high")
 
 
 def measure():
-    raw = read_raw(run_dir() / "loop.raw")
-    margins = {name: loop_margins(*raw.with_scale(name)) for name in ("t_dm", "t_reset", "t_cm", "t_short")}
-    amplify = margins["t_dm"]
-    if amplify["gain_margin_is_bound"]:
-        print("post_loop.py: t_dm never reaches -180 degrees, gm_db is a bound at the last frequency",
-              file=sys.stderr)
-    _, open_loop = raw.with_scale("a_ol")
-    return {
-        "pm_deg": amplify["phase_margin"],
-        "gm_db": amplify["gain_margin"],
-        "ugf_mhz": amplify["unity_frequency"] * 1e-6,
-        "reset_pm_deg": margins["t_reset"]["phase_margin"],
-        "cm_pm_deg": margins["t_cm"]["phase_margin"],
-        "pm_short_deg": margins["t_short"]["phase_margin"],
-        "a0_db": 20 * np.log10(abs(open_loop[0])),
+    folder = run_dir()
+    raws = {point: read_raw(folder / f"loop_{index}.raw") for index, point in enumerate(POINTS)}
+    reset = loop_margins(*read_raw(folder / "loop_reset.raw").with_scale("t_reset"))
+
+    # EVERY POINT
+    amplify, common, short, a0, abeta = {}, {}, {}, {}, {}
+    for point, raw in raws.items():
+        amplify[point] = loop_margins(*raw.with_scale("t_dm"))
+        common[point] = loop_margins(*raw.with_scale("t_cm"))
+        short[point] = loop_margins(*raw.with_scale("t_short"))
+        a0[point] = 20 * np.log10(abs(raw.with_scale("a_ol")[1][0]))
+        abeta[point] = flat_gain(*raw.with_scale("t_dm"))
+        if amplify[point]["gain_margin_is_bound"]:
+            print(f"post_loop.py: t_dm at the {point} point never reaches -180 degrees, "
+                  "gm_db is a bound at the last frequency", file=sys.stderr)
+
+    # WORST OVER THE SWING
+    worst = min(POINTS, key=lambda point: amplify[point]["phase_margin"])
+    figures = {
+        "pm_deg": amplify[worst]["phase_margin"],
+        "gm_db": min(margins["gain_margin"] for margins in amplify.values()),
+        "ugf_mhz": amplify[worst]["unity_frequency"] * 1e-6,
+        "reset_pm_deg": reset["phase_margin"],
+        "cm_pm_deg": min(margins["phase_margin"] for margins in common.values()),
+        "pm_short_deg": min(margins["phase_margin"] for margins in short.values()),
+        "a0_db": min(a0.values()),
+        "abeta_db": min(abeta[point] for point in SWING_ENDS),
     }
+    figures.update({f"abeta_{point}_db": abeta[point] for point in POINTS})
+    return figures
 
 
 if __name__ == "__main__":

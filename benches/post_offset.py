@@ -5,10 +5,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol import post_main, run_dir
-from giecol.measure import MeasureError, crossings, window_mean
+from giecol.measure import MeasureError, crossings, step_edge, window_mean
 from giecol.rawfile import read_raw
 
 PEDESTAL_STEP = -0.25  # V, nominal output after reset release
+WINDOW = 20e-9  # s, every mean
+SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final window
 
 
 def measure():
@@ -27,12 +29,20 @@ def measure():
     if not rises[0] < falls[0] < rises[1] < falls[1]:
         raise MeasureError("rst edges are not in the order rise, fall, rise, fall")
 
+    # PIXEL STEP IN THE INPUT-SHORT ROW
+    t_step = step_edge(t, raw.vector("v(sp)") - raw.vector("v(sn)"))
+    if not falls[1] < t_step < t[-1] - SETTLE_AFTER_STEP - WINDOW:
+        raise MeasureError(f"pixel step at {t_step:g} s is not inside the input-short amplify phase "
+                           f"with {SETTLE_AFTER_STEP:g} s to spare")
+
     # OFFSETS
-    normal = window_mean(t, output, rises[1] - 20e-9, rises[1])
-    on_bus = window_mean(t, bus, t[-1] - 20e-9, t[-1])
+    normal = window_mean(t, output, rises[1] - WINDOW, rises[1])
+    on_bus = window_mean(t, bus, t[-1] - WINDOW, t[-1])
+    before_step = window_mean(t, bus, t_step - WINDOW, t_step)
     return {
         "vos_out_mv": (normal - PEDESTAL_STEP) * 1e3,
         "bus_err_mv": abs(on_bus - normal) * 1e3,
+        "bus_step_mv": abs(on_bus - before_step) * 1e3,
     }
 
 

@@ -319,3 +319,27 @@ def pole_pair(f, H, orders=((1, 2), (2, 3)), band_db=20, max_rms=0.01):
         natural = math.sqrt(first * second)
         q = natural / (first + second)
     return float(q), float(natural / (2 * np.pi)), rms, (zeros, poles)
+
+
+def flat_gain(f, T, span=10, tolerance_db=0.5):
+    """|T| in dB at the first frequency, which must lie on a plateau of |T| reaching span times higher.
+
+    A loop gain read there is its DC value only if no pole or zero lies near; a slope
+    of more than tolerance_db across the span means the sweep starts too high or too low.
+    """
+    f = np.asarray(f, dtype=float)
+    T = np.asarray(T, dtype=complex)
+    if f.ndim != 1 or T.shape != f.shape or len(f) < 2:
+        raise MeasureError("frequency and loop gain must be vectors of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(T))) or np.any(T == 0):
+        raise MeasureError("loop gain holds zero, NaN or infinite values")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must rise")
+    inside = f <= f[0] * span * (1 + 1e-9)
+    if f[inside][-1] < f[0] * span * (1 - 1e-6):
+        raise MeasureError(f"sweep ends before {span} times its first frequency")
+    magnitude_db = 20 * np.log10(np.abs(T[inside]))
+    if magnitude_db.max() - magnitude_db.min() > tolerance_db:
+        raise MeasureError(f"|T| moves {magnitude_db.max() - magnitude_db.min():.2f} dB between "
+                           f"{f[0]:g} and {span * f[0]:g} Hz, so its first point is not its DC value")
+    return float(magnitude_db[0])

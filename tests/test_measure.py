@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, loop_margins,
+from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, flat_gain, loop_margins,
                             mean_current, pole_pair, settling_time, start_time, step_edge, step_gain,
                             worst_corner)
 
@@ -255,3 +255,29 @@ def test_pole_pair_rejects_bad_input(bad):
         H[7] = 0
     with pytest.raises(MeasureError):
         pole_pair(f, H)
+
+
+# DC LOOP GAIN
+def loop_with(a0=100.0, pole=100e3, bleed=None):
+    f = np.logspace(2, 9, 141)
+    T = a0 / (1 + 1j * f / pole)
+    if bleed is not None:
+        T = T * (1j * f / bleed) / (1 + 1j * f / bleed)
+    return f, T
+
+
+def test_flat_gain_reads_the_plateau():
+    assert flat_gain(*loop_with()) == pytest.approx(40.0, abs=0.01)
+    assert flat_gain(*loop_with(a0=-50.0)) == pytest.approx(20 * math.log10(50), abs=0.01)
+
+
+@pytest.mark.parametrize("pole, bleed", [(300.0, None), (100e3, 200.0)])
+def test_flat_gain_rejects_a_slope(pole, bleed):
+    with pytest.raises(MeasureError):
+        flat_gain(*loop_with(pole=pole, bleed=bleed))
+
+
+def test_flat_gain_needs_a_decade():
+    f, T = loop_with()
+    with pytest.raises(MeasureError):
+        flat_gain(f[:10], T[:10])

@@ -72,6 +72,12 @@ def test_offset_rows(tmp_path):
     values = figures(run("benches/post_offset.py", bench_folder(tmp_path, offset="offset.raw")))
     assert values["vos_out_mv"] == pytest.approx(2.0, abs=0.01)
     assert values["bus_err_mv"] == pytest.approx(0.7, abs=0.01)
+    assert values["bus_step_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_offset_without_pixel_step_fails(tmp_path):
+    result = run("benches/post_offset.py", bench_folder(tmp_path, offset="offset_no_step.raw"))
+    assert result.returncode != 0 and "step" in result.stderr
 
 
 # START-UP
@@ -85,23 +91,60 @@ def test_startup_three_runs(tmp_path):
 
 
 # LOOP
-def test_loop_margins(tmp_path):
-    values = figures(run("benches/post_loop.py", bench_folder(tmp_path, loop="loop.raw")))
-    margin, unity = two_pole_margin(1e4, 1e3, 10e6)
-    assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert values["ugf_mhz"] == pytest.approx(unity * 1e-6, rel=0.01)
-    assert values["gm_db"] == pytest.approx(-20 * math.log10(1e4 / abs((1 + 1e6j) * (1 + 100j))), abs=0.01)
+def loop_folder(tmp_path, swap_ends=False):
+    names = {"loop_0": "loop_0", "loop_1": "loop_2" if swap_ends else "loop_1",
+             "loop_2": "loop_1" if swap_ends else "loop_2", "loop_reset": "loop_reset"}
+    return bench_folder(tmp_path, **{name: f"{case}.raw" for name, case in names.items()})
+
+
+@pytest.mark.parametrize("swap_ends", [False, True])
+def test_loop_worst_over_the_swing(tmp_path, swap_ends):
+    from make_cases import LOOP_POINTS
+
+    values = figures(run("benches/post_loop.py", loop_folder(tmp_path, swap_ends)))
+    points = LOOP_POINTS.values()
+    margins = [two_pole_margin(*point["t_dm"]) for point in points]
+    worst = min(margins)
+    assert values["pm_deg"] == pytest.approx(worst[0], abs=0.3)
+    assert values["ugf_mhz"] == pytest.approx(worst[1] * 1e-6, rel=0.01)
+    assert values["gm_db"] == pytest.approx(min(-20 * math.log10(abs(a0 / ((1 + 1e9j / f1) * (1 + 1e9j / f2))))
+                                               for a0, f1, f2 in (point["t_dm"] for point in points)), abs=0.01)
     x = math.sqrt(2 ** (2 / 3) - 1)
     assert values["reset_pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.5)
-    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 30e6)[0], abs=0.5)
-    assert values["pm_short_deg"] == pytest.approx(two_pole_margin(1e4, 1e3, 20e6)[0], abs=0.5)
-    assert values["a0_db"] == pytest.approx(20 * math.log10(2000 / abs(1 + 0.1j)), abs=0.01)
+    assert values["cm_pm_deg"] == pytest.approx(min(two_pole_margin(*point["t_cm"])[0] for point in points), abs=0.5)
+    assert values["pm_short_deg"] == pytest.approx(min(two_pole_margin(*point["t_short"])[0] for point in points),
+                                                   abs=0.5)
+    assert values["a0_db"] == pytest.approx(20 * math.log10(1000 / abs(1 + 0.1j)), abs=0.01)
+
+    # the balanced point has the lowest A beta but is not a swing end
+    assert values["abeta_db"] == pytest.approx(20 * math.log10(80), abs=0.01)
+    assert values["abeta_balanced_db"] == pytest.approx(20 * math.log10(60), abs=0.01)
+
+
+def test_loop_worst_points_differ():
+    from make_cases import LOOP_POINTS
+
+    points = list(LOOP_POINTS.values())
+    worst = {key: min(range(3), key=lambda index: two_pole_margin(*points[index][key])[0])
+             for key in ("t_dm", "t_short", "t_cm")}
+    assert len(set(worst.values())) == 3
+
+
+def test_loop_missing_swing_end_fails(tmp_path):
+    folder = loop_folder(tmp_path)
+    (folder / "loop_2.raw").unlink()
+    result = run("benches/post_loop.py", folder)
+    assert result.returncode != 0 and "loop_2.raw" in result.stderr
 
 
 # NOISE
-def test_noise_floor(tmp_path):
-    values = figures(run("benches/post_noise.py", bench_folder(tmp_path, noise="noise.raw")))
-    assert values["vn_in_nv"] == pytest.approx(math.sqrt(1.1) * 10, rel=0.005)
+@pytest.mark.parametrize("case, worst", [("noise_low_worst.raw", "low"), ("noise_high_worst.raw", "high")])
+def test_noise_worst_of_three_points(tmp_path, case, worst):
+    values = figures(run("benches/post_noise.py", bench_folder(tmp_path, noise=case)))
+    floor = math.sqrt(1.1) * 10
+    assert values["vn_in_nv"] == pytest.approx(1.2 * floor, rel=0.005)
+    assert values[f"vn_{worst}_nv"] == pytest.approx(1.2 * floor, rel=0.005)
+    assert values["vn_balanced_nv"] == pytest.approx(floor, rel=0.005)
 
 
 # MIRROR
@@ -184,6 +227,10 @@ def test_dcop_missing_input_fails(tmp_path, missing):
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw", "empty.raw"])
 def test_bad_raw_file_fails(tmp_path, script, name, case):
+    if name == "loop":
+        loop_folder(tmp_path)
+        name = "loop_0"
+        (tmp_path / "loop_0.raw").unlink()
     if case is not None:
         shutil.copy(CASES / case, tmp_path / f"{name}.raw")
     result = run(script, tmp_path)

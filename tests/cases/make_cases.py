@@ -85,15 +85,19 @@ def row_plot(input_step):
 
 
 # OFFSET
-def offset_plot():
-    """Normal row at -248 mV, input-short row read on the bus at -247.3 mV."""
-    edges = [10e-9, 11e-9, 100e-9, 101e-9, 400e-9, 401e-9, 402e-9, 403e-9, 450e-9, 451e-9, 452e-9, 453e-9]
-    t = np.unique(np.round(np.concatenate((np.arange(0, 700e-9 + 1e-12, 10e-9), edges)), 15))
+def offset_plot(pixel_step=-0.125):
+    """Normal row at -248 mV, input-short row read on the bus at -247.3 mV, which moves by
+    0.4 mV at the pixel step (600 ns) during the input-short amplify phase."""
+    edges = [10e-9, 11e-9, 100e-9, 101e-9, 400e-9, 401e-9, 402e-9, 403e-9, 450e-9, 451e-9, 452e-9, 453e-9,
+             600e-9, 601e-9]
+    t = np.unique(np.round(np.concatenate((np.arange(0, 800e-9 + 1e-12, 10e-9), edges)), 15))
     rst = rst_wave(t, [(10e-9, 100e-9), (400e-9, 450e-9)])
     output = np.where(t < 103e-9, 0.0, -0.248)
     output = np.where((t >= 403e-9) & (t < 453e-9), 0.0, output)
     output = np.where(t >= 453e-9, -0.2473, output)
-    bus = np.where(t >= 453e-9, -0.2473, 0.0)
+    bus = np.where(t >= 453e-9, -0.2477, 0.0)
+    bus = np.where(t >= 601e-9, -0.2473, bus)
+    pixel = ramp(t, 600e-9, 1e-9, 0.0, pixel_step)
     return ("Transient Analysis", [
         ("time", "time", t),
         ("v(outp)", "voltage", 0.4 + output / 2),
@@ -101,6 +105,8 @@ def offset_plot():
         ("v(tbusp)", "voltage", 0.4 + bus / 2),
         ("v(tbusn)", "voltage", 0.4 - bus / 2),
         ("v(rst)", "voltage", rst),
+        ("v(sp)", "voltage", 0.4 + pixel / 2),
+        ("v(sn)", "voltage", 0.4 - pixel / 2),
     ])
 
 
@@ -125,16 +131,30 @@ def three_pole(f, a0, fp):
     return a0 / (1 + 1j * f / fp) ** 3
 
 
-def loop_plot():
-    f = np.logspace(2, 9, 71)
+# Each point of the loop bench gets its own loop gains, and each figure is worst at a
+# different point, so the post script must take the worst of each separately.
+LOOP_POINTS = {
+    "loop_0": {"t_dm": (60, 100e3, 40e6), "t_short": (1e4, 1e3, 8e6), "t_cm": (1e3, 1e4, 60e6), "a_ol": 2000.0},
+    "loop_1": {"t_dm": (80, 100e3, 6e6), "t_short": (1e4, 1e3, 40e6), "t_cm": (1e3, 1e4, 50e6), "a_ol": 3000.0},
+    "loop_2": {"t_dm": (150, 100e3, 20e6), "t_short": (1e4, 1e3, 60e6), "t_cm": (1e3, 1e4, 30e6), "a_ol": 1000.0},
+}
+
+
+def loop_plot(point):
+    f = np.logspace(2, 9, 141)
+    poles = LOOP_POINTS[point]
     return ("AC Analysis", [
         ("frequency", "frequency", f + 0j),
-        ("t_dm", "voltage", two_pole(f, 1e4, 1e3, 10e6)),
-        ("t_reset", "voltage", three_pole(f, 2.0, 10e6)),
-        ("t_cm", "voltage", two_pole(f, 1e3, 1e4, 30e6)),
-        ("t_short", "voltage", two_pole(f, 1e4, 1e3, 20e6)),
-        ("a_ol", "voltage", two_pole(f, 2000.0, 1e3, 100e6)),
+        ("t_dm", "notype", two_pole(f, *poles["t_dm"])),
+        ("t_short", "notype", two_pole(f, *poles["t_short"])),
+        ("t_cm", "notype", two_pole(f, *poles["t_cm"])),
+        ("a_ol", "notype", two_pole(f, poles["a_ol"], 1e3, 100e6)),
     ])
+
+
+def loop_reset_plot():
+    f = np.logspace(2, 9, 141)
+    return ("AC Analysis", [("frequency", "frequency", f + 0j), ("t_reset", "notype", three_pole(f, 2.0, 10e6))])
 
 
 # NOISE
@@ -151,6 +171,14 @@ def noise_plot():
         ("onoise_spectrum", "voltage", 4 * density),
         ("inoise_spectrum", "voltage", density),
     ])
+
+
+def noise_points_plot(scales):
+    """Spectra of the balanced point and the two swing ends, each a scaled copy of one floor."""
+    f = np.logspace(np.log10(1.5), 7, 50)
+    density = 10e-9 * np.sqrt(1 + 10e3 / f)
+    return ("Noise Spectral Density Curves", [("frequency", "frequency", f)] + [
+        (f"vn_{point}", "voltage", scale * density) for point, scale in scales.items()])
 
 
 # VALUES
@@ -175,11 +203,16 @@ def main():
     write_raw(HERE / "row_rising.raw", [row_plot(0.125)])
     write_raw(HERE / "row_falling.raw", [row_plot(-0.125)])
     write_raw(HERE / "offset.raw", [offset_plot()])
+    write_raw(HERE / "offset_no_step.raw", [offset_plot(pixel_step=0.0)])
     write_raw(HERE / "startup.raw", [startup_plot([("ramp", 1e-6, 1e-6), ("pre", 0.5e-6, 0.0), ("rst", 2e-6, 0.0)])])
     write_raw(HERE / "startup_no_reset.raw", [startup_plot([("ramp", 1e-6, 1e-6), ("pre", 0.5e-6, 0.0)])])
-    write_raw(HERE / "loop.raw", [loop_plot()])
+    for point in LOOP_POINTS:
+        write_raw(HERE / f"{point}.raw", [loop_plot(point)])
+    write_raw(HERE / "loop_reset.raw", [loop_reset_plot()])
     write_raw(HERE / "noise.raw", [noise_plot()])
     write_raw(HERE / "noise_ascii.raw", [noise_plot()], ascii=True)
+    write_raw(HERE / "noise_low_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 1.2, "high": 0.9})])
+    write_raw(HERE / "noise_high_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 0.9, "high": 1.2})])
     write_raw(HERE / "two_plots.raw", [noise_plot(), short_ac_plot()])
 
     # damaged files
