@@ -5,12 +5,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol import post_main, run_dir
-from giecol.measure import MeasureError, crossings, step_edge, window_mean
+from giecol.measure import MeasureError, crossings, edge_start, move_against_settling, step_edge, window_mean
 from giecol.rawfile import read_raw
 
 PEDESTAL_STEP = -0.25  # V, nominal output after reset release
 WINDOW = 20e-9  # s, every mean
 SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final window
+FIT_WINDOW = 100e-9  # s, bus settling fitted before the pixel step
 
 
 def measure():
@@ -30,19 +31,22 @@ def measure():
         raise MeasureError("rst edges are not in the order rise, fall, rise, fall")
 
     # PIXEL STEP IN THE INPUT-SHORT ROW
-    t_step = step_edge(t, raw.vector("v(sp)") - raw.vector("v(sn)"))
-    if not falls[1] < t_step < t[-1] - SETTLE_AFTER_STEP - WINDOW:
+    pixel = raw.vector("v(sp)") - raw.vector("v(sn)")
+    t_step = step_edge(t, pixel)
+    if not falls[1] + FIT_WINDOW < t_step < t[-1] - SETTLE_AFTER_STEP - WINDOW:
         raise MeasureError(f"pixel step at {t_step:g} s is not inside the input-short amplify phase "
-                           f"with {SETTLE_AFTER_STEP:g} s to spare")
+                           f"with {FIT_WINDOW:g} s before it and {SETTLE_AFTER_STEP:g} s after it")
 
     # OFFSETS
+    # With the 10 pF bus on the outputs the pedestal edge is still settling (by about 2 mV
+    # at tt) when the pixel steps, so the bus move is read against that settling carried on.
     normal = window_mean(t, output, rises[1] - WINDOW, rises[1])
     on_bus = window_mean(t, bus, t[-1] - WINDOW, t[-1])
-    before_step = window_mean(t, bus, t_step - WINDOW, t_step)
+    moved = move_against_settling(t, bus, edge_start(t, pixel, t_step), fit_window=FIT_WINDOW, final_window=WINDOW)
     return {
         "vos_out_mv": (normal - PEDESTAL_STEP) * 1e3,
         "bus_err_mv": abs(on_bus - normal) * 1e3,
-        "bus_step_mv": abs(on_bus - before_step) * 1e3,
+        "bus_step_mv": abs(moved) * 1e3,
     }
 
 

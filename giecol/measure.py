@@ -343,3 +343,36 @@ def flat_gain(f, T, span=10, tolerance_db=0.5):
         raise MeasureError(f"|T| moves {magnitude_db.max() - magnitude_db.min():.2f} dB between "
                            f"{f[0]:g} and {span * f[0]:g} Hz, so its first point is not its DC value")
     return float(magnitude_db[0])
+
+
+def move_against_settling(t, y, t_step, fit_window=100e-9, final_window=20e-9, max_rms=1e-5):
+    """Move of y at t_step, read in the final window against its settling before the step.
+
+    y is fitted with a + b exp(-t/tau) over fit_window before t_step and the fit is carried
+    to the final window, so a waveform still settling from an earlier edge reads zero when
+    the step leaves it alone.
+    """
+    from scipy.optimize import curve_fit
+
+    t, y = _as_arrays(t, y)
+    start = t_step - fit_window
+    if start < t[0] or t_step > t[-1] - final_window:
+        raise MeasureError(f"fit window from {start:g} s or final window after {t_step:g} s lies outside the record")
+    grid = np.linspace(start, t_step, 201)
+    samples = np.interp(grid, t, y)
+
+    def settling(x, level, amplitude, tau):
+        return level + amplitude * np.exp(-(x - start) / tau)
+
+    guess = (samples[-1], samples[0] - samples[-1], fit_window / 3)
+    try:
+        with np.errstate(over="ignore", invalid="ignore"):
+            params, _ = curve_fit(settling, grid, samples, p0=guess, maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"settling before the step does not fit an exponential: {error}") from None
+    rms = float(np.sqrt(np.mean((settling(grid, *params) - samples) ** 2)))
+    if not np.all(np.isfinite(params)) or params[2] <= 0 or rms > max_rms:
+        raise MeasureError(f"settling before the step does not fit an exponential ({rms:.3g} rms)")
+
+    final = np.linspace(t[-1] - final_window, t[-1], 51)
+    return float(np.mean(np.interp(final, t, y)) - np.mean(settling(final, *params)))

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, flat_gain, loop_margins,
-                            mean_current, pole_pair, settling_time, start_time, step_edge, step_gain,
+                            mean_current, move_against_settling, pole_pair, settling_time, start_time, step_edge, step_gain,
                             worst_corner)
 
 TAU = 20e-9
@@ -281,3 +281,37 @@ def test_flat_gain_needs_a_decade():
     f, T = loop_with()
     with pytest.raises(MeasureError):
         flat_gain(f[:10], T[:10])
+
+
+# MOVE AGAINST SETTLING
+def settling_bus(step=0.0, ripple=0.0):
+    t = np.arange(0, 300e-9, 0.5e-9)
+    bus = -0.2477 - 0.010 * np.exp(-t / 40e-9) + ripple * np.sin(2 * np.pi * t / 30e-9)
+    return t, bus + np.where(t >= 201e-9, step, 0.0)
+
+
+@pytest.mark.parametrize("step", [0.4e-3, -0.4e-3, 2e-3])
+def test_move_against_settling_reads_the_step(step):
+    t, bus = settling_bus(step)
+    assert move_against_settling(t, bus, 200e-9) == pytest.approx(step, abs=2e-6)
+
+
+def test_settling_alone_reads_zero():
+    t, bus = settling_bus()
+    assert abs(move_against_settling(t, bus, 200e-9)) < 1e-6
+    # a plain before-and-after difference would read the settling as a move
+    assert np.mean(bus[-40:]) - np.mean(bus[(t > 180e-9) & (t < 200e-9)]) > 50e-6
+
+
+def test_move_against_settling_rejects_a_poor_fit():
+    t, bus = settling_bus(ripple=0.1e-3)
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 200e-9)
+
+
+def test_move_against_settling_needs_its_windows():
+    t, bus = settling_bus()
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 50e-9)
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 290e-9)
