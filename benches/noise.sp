@@ -51,12 +51,13 @@ define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 define outside(x, low, high) (x lt low) + (x gt high)
 
 * OPERATING POINT WINDOWS
-* From the design's own range over the five corners, with margin. A railed CMFB or a
-* starved tail falls outside them.
-set vsg_cmfb_min = 0.30
-set vsg_cmfb_max = 0.80
-set tail_min = 50e-6
-set tail_max = 400e-6
+* The design reads vdd - vcmfb of 0.34 to 0.48 V and a tail of 148 to 192 uA over the five
+* corners, at every point of the swing. The windows add about 90 mV and 25 % to that, so
+* a railed CMFB or a starved tail stops the bench. A new OTA sizing needs new windows.
+set vsg_cmfb_min = 0.25
+set vsg_cmfb_max = 0.57
+set tail_min = 110e-6
+set tail_max = 240e-6
 
 * BALANCED, LOW END, HIGH END
 * Each point moves the bleed offsets by half the differential output, so outp - outn

@@ -1,11 +1,13 @@
 * giecol supply rejection at 100 kHz, referred to the input
 
-* The blocks are wired as the top level wires them. The only bench element between
-* blocks is a noiseless bleed across each Cf, 1 kohm at DC and 1 Tohm in the small-signal
-* analyses, which holds each summing node at the output it faces as the reset phase
-* leaves it. The mode flops are set to normal by .nodeset, and the operating point is
-* found by a transient from those values (optran), because a plain DC solve of the
-* cells needs gmin stepping, which drops the nodesets.
+* The blocks are wired as the top level wires them. The only bench elements between
+* blocks are the noiseless bleeds across each Cf, 1 kohm at DC and 1 Tohm in the
+* small-signal analyses. Each bleed returns through a bench offset, so the OTA itself
+* holds the outputs at the balanced point or at either end of the swing while the
+* summing nodes stay at the common mode, as they do after reset release. The mode flops
+* are set to normal by .nodeset, and the operating point is found by a transient from
+* those values (optran), because a plain DC solve of the cells needs gmin stepping,
+* which drops the nodesets.
 
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
@@ -16,8 +18,10 @@ xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 xmux vdd 0 outp outn vbp_rep vd_rep tbusp tbusn bus_out bus_out_b bus_bias bus_bias_b giecol_mux
 xctrl vdd 0 rst tm0 tm1 reset reset_b pedestal pedestal_b input_on input_on_b short short_b
 + bus_out bus_out_b bus_bias bus_bias_b giecol_ctrl
-rbleedp cinp outn 1k ac=1e12 noisy=0
-rbleedn cinn outp 1k ac=1e12 noisy=0
+rbleedp cinp bleedp 1k ac=1e12 noisy=0
+rbleedn cinn bleedn 1k ac=1e12 noisy=0
+vswingp bleedp outn dc 0
+vswingn bleedn outp dc 0
 .nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
 + v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
@@ -42,32 +46,71 @@ cbn tbusn 0 10p
 
 .control
 set num_threads=1
-
-* OPERATING POINT CHECK
 optran 0 0 0 1n 2u 0
 define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
-op
-let vs = v(vdd)
-set vsup = $&vs
-let bad = (abs(v(cinp) - v(outn)) gt 0.01) + (abs(v(cinn) - v(outp)) gt 0.01)
-let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
-let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
-let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
-let bad = bad + (v(input_on) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
-echo "op_faults = $&bad"
-if bad gt 0
-  echo "operating point check failed, no supply rejection measured"
-  quit 1
-end
+define outside(x, low, high) (x lt low) + (x gt high)
 
-* SIGNAL GAIN, THEN SUPPLY GAIN
-alter vsig acmag=1
-ac dec 10 10k 1meg
-alter vsig acmag=0
-alter vdd acmag=1
-ac dec 10 10k 1meg
-let rejection = db(ac1.v(outp) - ac1.v(outn)) - db(v(outp) - v(outn))
-meas ac psrr_db find rejection at=100k
-echo "psrr_db = $&psrr_db"
+* OPERATING POINT WINDOWS
+* The design reads vdd - vcmfb of 0.34 to 0.48 V and a tail of 148 to 192 uA over the five
+* corners, at every point of the swing. The windows add about 90 mV and 25 % to that, so
+* a railed CMFB or a starved tail stops the bench. A new OTA sizing needs new windows.
+set vsg_cmfb_min = 0.25
+set vsg_cmfb_max = 0.57
+set tail_min = 110e-6
+set tail_max = 240e-6
+
+* BALANCED, LOW END, HIGH END
+* Each point moves the bleed offsets by half the differential output, so outp - outn
+* ends at twice the offset. The differential output may differ from its target by the
+* OTA's own offset, which the bleeds return with unity gain.
+* Point k runs ac(2k+1) with the pixel driven and ac(2k+2) with the supply driven. The
+* measure is taken in a fresh plot every time, so one that fails leaves no old value.
+set index = 0
+set psrr = 1000
+foreach half 0 -0.125 0.125
+  let minus = -$half
+  set minus = "$&minus"
+  alter vswingp dc=$half
+  alter vswingn dc=$minus
+  op
+  let vs = v(vdd)
+  let target = 2*$half
+  let cm = (v(outp) + v(outn))/2
+  let dm = v(outp) - v(outn)
+  let vsg_cmfb = v(vdd) - v(vcmfb)
+  let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+  let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm - target) gt 0.01)
+  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
+  let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
+  let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
+  let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
+  let bad = bad + (v(input_on) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
+  set target = "$&target"
+  echo "operating point at $target V: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, tail $&tail A, $&bad faults"
+  if bad gt 0
+    echo "operating point check failed, no supply rejection measured"
+    quit 1
+  end
+
+  * SIGNAL GAIN, THEN SUPPLY GAIN
+  alter vsig acmag=1
+  ac dec 10 10k 1meg
+  alter vsig acmag=0
+  alter vdd acmag=1
+  ac dec 10 10k 1meg
+  alter vdd acmag=0
+  let signal_run = 2*$index + 1
+  set signal_run = "$&signal_run"
+  let rejection = db(ac{$signal_run}.v(outp) - ac{$signal_run}.v(outn)) - db(v(outp) - v(outn))
+  meas ac psrr_point_db find rejection at=100k
+  echo "supply rejection at $target V: $&psrr_point_db dB"
+  if psrr_point_db lt $psrr
+    set psrr = "$&psrr_point_db"
+  end
+  let index = $index + 1
+  set index = "$&index"
+end
+echo "op_faults = 0"
+echo "psrr_db = $psrr"
 .endc
 .end
