@@ -99,3 +99,52 @@ def test_a_miswired_deck_is_caught(tmp_path):
     deck = tmp_path / "noise.sp"
     deck.write_text(swapped)
     assert wiring_errors(deck, "")
+
+
+def block_nets(lines, suffix):
+    return {net for _, nets in instances(lines, suffix).values() for net in nets}
+
+
+def ideal_sources(lines):
+    """Nets tied to ground by a voltage source, which holds them at AC ground."""
+    return {words[1] for words in (line.split() for line in lines)
+            if words[0].lower().startswith("v") and words[2] == "0"}
+
+
+def test_loop_copies_share_only_ideal_sources():
+    lines = logical_lines(ROOT / "benches" / "loop.sp")
+    shared = block_nets(lines, "") & block_nets(lines, "_s")
+    assert shared - {"0"} <= ideal_sources(lines) | {"vdd"}, sorted(shared)
+    assert "vcm" not in shared
+
+
+def bleed_paths(lines, suffix):
+    """Each bleed as (summing node, output it returns to through its offset source)."""
+    resistors = {words[0].lower(): words for words in (line.split() for line in lines)
+                 if words[0].lower().startswith("rbleed") and words[0].lower().endswith(suffix)
+                 and (suffix or not words[0].lower().endswith("_s"))}
+    sources = {words[1]: words for words in (line.split() for line in lines)
+               if words[0].lower().startswith("vswing")}
+    paths = {}
+    for name, words in resistors.items():
+        assert words[3:] == ["1k", "ac=1e12", "noisy=0"], f"{name} is not the noiseless 1 kohm, 1 Tohm bleed"
+        offset = sources.get(words[2])
+        assert offset is not None, f"{name} does not return through a swing offset"
+        assert offset[3:5] == ["dc", "0"], f"{offset[0]} is not a DC-only source at 0 V"
+        paths[words[1]] = offset[2]
+    return paths
+
+
+@pytest.mark.parametrize("deck,suffix", CASES)
+def test_bleeds_return_to_the_opposite_output(deck, suffix):
+    paths = bleed_paths(logical_lines(ROOT / "benches" / deck), suffix)
+    assert paths == {f"cinp{suffix}": f"outn{suffix}", f"cinn{suffix}": f"outp{suffix}"}
+
+
+def test_a_bleed_to_the_wrong_output_is_caught(tmp_path):
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    swapped = text.replace("vswingp bleedp outn", "vswingp bleedp outp")
+    assert swapped != text
+    deck = tmp_path / "noise.sp"
+    deck.write_text(swapped)
+    assert bleed_paths(logical_lines(deck), "") != {"cinp": "outn", "cinn": "outp"}
