@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol import post_main, run_dir
-from giecol.measure import flat_gain, loop_margins
+from giecol.measure import plateau_gain, loop_margins
 from giecol.rawfile import read_raw
 
 POINTS = ("balanced", "low", "high")  # loop_0 to loop_2: outputs at 0, -0.25 and +0.25 V differential
@@ -26,7 +26,7 @@ def measure():
         common[point] = loop_margins(*raw.with_scale("t_cm"))
         short[point] = loop_margins(*raw.with_scale("t_short"))
         a0[point] = 20 * np.log10(abs(raw.with_scale("a_ol")[1][0]))
-        abeta[point] = flat_gain(*raw.with_scale("t_dm"))
+        abeta[point] = plateau_gain(*raw.with_scale("t_dm"))
         if amplify[point]["gain_margin_is_bound"]:
             print(f"post_loop.py: t_dm at the {point} point never reaches -180 degrees, "
                   "gm_db is a bound at the last frequency", file=sys.stderr)

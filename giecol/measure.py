@@ -321,11 +321,13 @@ def pole_pair(f, H, orders=((1, 2), (2, 3)), band_db=20, max_rms=0.01):
     return float(q), float(natural / (2 * np.pi)), rms, (zeros, poles)
 
 
-def flat_gain(f, T, span=10, tolerance_db=0.5):
-    """|T| in dB at the first frequency, which must lie on a plateau of |T| reaching span times higher.
+def plateau_gain(f, T, tolerance_db=0.5):
+    """|T| in dB on the plateau between the low-frequency corners of a loop and its dominant pole.
 
-    A loop gain read there is its DC value only if no pole or zero lies near; a slope
-    of more than tolerance_db across the span means the sweep starts too high or too low.
+    Leakage across the feedback capacitors gives T a lead at the lowest frequencies, and
+    the dominant pole a lag above the plateau, so the plateau is read where the phase of T
+    falls through zero, or at the first point when the sweep starts with no lead. |T| must
+    stay within tolerance_db over a decade around that point.
     """
     f = np.asarray(f, dtype=float)
     T = np.asarray(T, dtype=complex)
@@ -333,16 +335,32 @@ def flat_gain(f, T, span=10, tolerance_db=0.5):
         raise MeasureError("frequency and loop gain must be vectors of equal length")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(T))) or np.any(T == 0):
         raise MeasureError("loop gain holds zero, NaN or infinite values")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies must rise")
-    inside = f <= f[0] * span * (1 + 1e-9)
-    if f[inside][-1] < f[0] * span * (1 - 1e-6):
-        raise MeasureError(f"sweep ends before {span} times its first frequency")
-    magnitude_db = 20 * np.log10(np.abs(T[inside]))
-    if magnitude_db.max() - magnitude_db.min() > tolerance_db:
-        raise MeasureError(f"|T| moves {magnitude_db.max() - magnitude_db.min():.2f} dB between "
-                           f"{f[0]:g} and {span * f[0]:g} Hz, so its first point is not its DC value")
-    return float(magnitude_db[0])
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, not near 0")
+    log_f = np.log10(f)
+    magnitude_db = 20 * np.log10(np.abs(T))
+
+    if phase[0] <= 0:
+        centre = log_f[0]
+        low, high = log_f[0], log_f[0] + 1
+    else:
+        falls = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
+        if len(falls) == 0:
+            raise MeasureError("the phase of T never falls through zero, so the sweep shows no plateau")
+        i = falls[0]
+        centre = log_f[i] + phase[i] / (phase[i] - phase[i + 1]) * (log_f[i + 1] - log_f[i])
+        low, high = centre - 0.5, centre + 0.5
+    if low < log_f[0] - 1e-9 or high > log_f[-1] + 1e-9:
+        raise MeasureError(f"the decade around {10 ** centre:.3g} Hz is not inside the sweep")
+    inside = (log_f >= low - 1e-9) & (log_f <= high + 1e-9)
+    spread = magnitude_db[inside].max() - magnitude_db[inside].min()
+    if spread > tolerance_db:
+        raise MeasureError(f"|T| moves {spread:.2f} dB over the decade around {10 ** centre:.3g} Hz, "
+                           "so the loop shows no plateau")
+    return float(np.interp(centre, log_f, magnitude_db))
 
 
 def move_against_settling(t, y, t_step, fit_window=100e-9, final_window=20e-9, max_rms=1e-5):

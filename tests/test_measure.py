@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, flat_gain, loop_margins,
-                            mean_current, move_against_settling, pole_pair, settling_time, start_time, step_edge, step_gain,
+from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, loop_margins,
+                            mean_current, move_against_settling, plateau_gain, pole_pair, settling_time, start_time, step_edge, step_gain,
                             worst_corner)
 
 TAU = 20e-9
@@ -258,29 +258,42 @@ def test_pole_pair_rejects_bad_input(bad):
 
 
 # DC LOOP GAIN
-def loop_with(a0=100.0, pole=100e3, bleed=None):
-    f = np.logspace(2, 9, 141)
+def loop_with(a0=100.0, pole=100e3, leak=None):
+    """Single-pole loop gain, optionally with a leakage corner that leads it at low frequency."""
+    f = np.logspace(2, 9, 281)
     T = a0 / (1 + 1j * f / pole)
-    if bleed is not None:
-        T = T * (1j * f / bleed) / (1 + 1j * f / bleed)
+    if leak is not None:
+        T = T * (1j * f / leak) / (1 + 1j * f / leak)
     return f, T
 
 
-def test_flat_gain_reads_the_plateau():
-    assert flat_gain(*loop_with()) == pytest.approx(40.0, abs=0.01)
-    assert flat_gain(*loop_with(a0=-50.0)) == pytest.approx(20 * math.log10(50), abs=0.01)
+def test_plateau_without_a_lead_is_the_first_point():
+    assert plateau_gain(*loop_with()) == pytest.approx(40.0, abs=0.01)
+    assert plateau_gain(*loop_with(a0=50.0)) == pytest.approx(20 * math.log10(50), abs=0.01)
 
 
-@pytest.mark.parametrize("pole, bleed", [(300.0, None), (100e3, 200.0)])
-def test_flat_gain_rejects_a_slope(pole, bleed):
+@pytest.mark.parametrize("leak", [15.0, 70.0])
+def test_plateau_above_a_leakage_corner(leak):
+    # phase zero at sqrt(leak x pole), where |T| is a0 less a few hundredths of a dB
+    assert plateau_gain(*loop_with(leak=leak)) == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pole, leak", [(300.0, None), (3e3, 1e3)])
+def test_plateau_rejects_a_slope(pole, leak):
     with pytest.raises(MeasureError):
-        flat_gain(*loop_with(pole=pole, bleed=bleed))
+        plateau_gain(*loop_with(pole=pole, leak=leak))
 
 
-def test_flat_gain_needs_a_decade():
+def test_plateau_needs_its_decade():
     f, T = loop_with()
     with pytest.raises(MeasureError):
-        flat_gain(f[:10], T[:10])
+        plateau_gain(f[:20], T[:20])
+
+
+def test_plateau_rejects_an_inverted_loop():
+    f, T = loop_with()
+    with pytest.raises(MeasureError):
+        plateau_gain(f, -T)
 
 
 # MOVE AGAINST SETTLING

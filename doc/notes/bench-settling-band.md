@@ -1,0 +1,15 @@
+# Settling band and summing-node leakage
+
+## Settling band
+
+The specification's settling row asks for 0.1 % of the final value. The row bench's measurement took 0.1 % of the step instead: the band was 1e-3 times the difference between the final value and the level before the pixel edge, 0.5 mV for the 0.5 V step from -0.25 to +0.25 V. The band is now 1e-3 times the final differential value, 0.25 mV at +0.25 V, which is the stricter reading.
+
+For a single pole the settling time rises from tau ln(1000) to tau ln(2000), about 10 %. The measurement tests use a single pole from -0.25 V to +0.25 V (tau ln(2000)), the same pole shifted to settle at 0.5 V (tau ln(1000), where the two readings agree) and at 0.125 V (tau ln(4000)), and a step that settles at 0 V, where the band is empty and the measurement must fail.
+
+ROW_RESULT
+
+## Summing-node leakage
+
+With the band at 0.25 mV, a leakage of 0.2 nA into a 1 pF summing node drifts the output by about 0.3 mV between the settling point and the final window, more than the band. The row `summing_node_leakage` is now 80 pA at every corner. The switch bench now reads the leakage with the outputs at 0.525 V and 0.275 V, where the reset switch holds off the 0.125 V that it sees at full scale, in place of 50 mV either way.
+
+`signoff sim signoff/giecol.toml switch --corner C` read 45.7 pA at ff_hot and 2.0 pA at tt, so the row holds. One run takes about a second.
