@@ -6,7 +6,14 @@ The specification's settling row asks for 0.1 % of the final value. The row benc
 
 For a single pole the settling time rises from tau ln(1000) to tau ln(2000), about 10 %. The measurement tests use a single pole from -0.25 V to +0.25 V (tau ln(2000)), the same pole shifted to settle at 0.5 V (tau ln(1000), where the two readings agree) and at 0.125 V (tau ln(4000)), and a step that settles at 0 V, where the band is empty and the measurement must fail.
 
-ROW_RESULT
+`signoff sim signoff/giecol.toml row --corner C` on the present design, with the same raw file read again with a 0.5 mV band for comparison:
+
+| Corner | final value (V) | band 0.25 mV | band 0.5 mV |
+|---|---|---|---|
+| tt | 0.2479 | 127.3 ns | 116.0 ns |
+| sf_hot | 0.2474 | 157.4 ns | 143.4 ns |
+
+The row still holds at sf_hot, its worst corner in the last full run, with 93 ns to spare. One run of the row bench takes about 11 s.
 
 ## Summing-node leakage
 

@@ -3,3 +3,20 @@
 The whole configuration (`signoff run signoff/giecol.toml`, ten benches at five corners, 30 mismatch samples each of the offset and supply-rejection benches, and the planted fault) took 4 min 55 s of wall time and 36 min of CPU time on 8 cores on this machine, the first time it ran end to end. One offset sample (an 800 ns whole-circuit transient) takes about 10 s of one core, so the 30 samples cost about 40 s of wall time on 8 cores. That leaves a wide margin against the 30 minutes that CI aims at, and about 15 minutes on a 2-core machine.
 
 The full run on the design with the reset-phase compensation took 3 min 43 s of wall time and 27 min of CPU time on 8 cores on this machine.
+
+## Benches with swing ends and the new checks
+
+The noise, loop and supply-rejection benches now solve three operating points (the balanced output and both ends of the swing), and every ngspice analysis repeats the 2 us transient that finds its operating point, which costs about 10 s of one core for one copy of the circuit. Times for one corner, each run alone on one core (`signoff sim -j 1`, wall time):
+
+| Bench | Corner | Before | Now | Runs in CI |
+|---|---|---|---|---|
+| loop | tt | 2 min 3 s | 4 min 9 s | 5 corners |
+| loop | ff_hot | | 4 min 56 s | |
+| noise | tt | 18 s | 1 min 14 s | 5 corners |
+| psrr, one sample | tt | | 1 min 29 s | 30 samples |
+| offset, one sample | tt | about 10 s | 11.5 s | 30 samples |
+| offset, 30 samples | tt | | 5 min 44 s | |
+| mirror, dcop, switch | tt | | about 1 s each | 5 corners |
+| row | tt | | 11 s | 5 corners |
+
+The 30 offset samples cost about 6 min of one core, so about 43 s of wall time on 8 cores. The supply-rejection bench is now the largest item: 30 samples of about 90 s are about 45 min of one core, about 6 min of wall time on 8 cores. The loop bench at ff_hot (5 min) is now the longest single run. Together the changes add about 50 min of CPU time to the 27 min of the last full run, so a full run on 8 cores should take about 10 min of wall time before the drawn core's extraction. A full run was not made here.
