@@ -324,9 +324,9 @@ def pole_pair(f, H, orders=((1, 2), (2, 3)), band_db=20, max_rms=0.01):
 def plateau_gain(f, T, tolerance_db=0.5):
     """|T| in dB on the plateau between the low-frequency corners of a loop and its dominant pole.
 
-    Leakage across the feedback capacitors gives T a lead at the lowest frequencies, and
+    Leakage across the feedback capacitors gives T a phase lead at the lowest frequencies, and
     the dominant pole a lag above the plateau, so the plateau is read where the phase of T
-    falls through zero, or at the first point when the sweep starts with no lead. |T| must
+    falls through zero, or at the first point when the sweep starts with no phase lead. |T| must
     stay within tolerance_db over a decade around that point.
     """
     f = np.asarray(f, dtype=float)

@@ -259,7 +259,7 @@ def test_pole_pair_rejects_bad_input(bad):
 
 # DC LOOP GAIN
 def loop_with(a0=100.0, pole=100e3, leak=None):
-    """Single-pole loop gain, optionally with a leakage corner that leads it at low frequency."""
+    """Single-pole loop gain, optionally with a leakage corner below it."""
     f = np.logspace(2, 9, 281)
     T = a0 / (1 + 1j * f / pole)
     if leak is not None:
@@ -267,7 +267,7 @@ def loop_with(a0=100.0, pole=100e3, leak=None):
     return f, T
 
 
-def test_plateau_without_a_lead_is_the_first_point():
+def test_plateau_without_phase_lead_is_the_first_point():
     assert plateau_gain(*loop_with()) == pytest.approx(40.0, abs=0.01)
     assert plateau_gain(*loop_with(a0=50.0)) == pytest.approx(20 * math.log10(50), abs=0.01)
 
