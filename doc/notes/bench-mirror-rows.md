@@ -51,7 +51,7 @@ Misses:
 
 - `mirror_ratio` at ss_cold (1.032) and fs_cold (1.150). VD falls to 75 mV at fs_cold, M1 leaves saturation while M2 does not, and the ratio follows.
 - `mirror_vd_match` at sf_hot (35.6 mV) and fs_cold (63.7 mV). The companion sets VD2 from like-device differences, but M1's VGS moves with VD at the skewed corners and VD2 does not follow it.
-- `swing_end_loop_gain` at ff_hot (36.9 dB) and sf_hot (36.3 dB). These are the hot corners, where the output stack of M2 and M4 in 0.275 V loses the most, and they miss at the balanced point too (39.7 and 39.9 dB). At the swing end A beta drops by about 3.5 dB against the balanced point.
+- `swing_end_loop_gain` at ff_hot (36.9 dB) and sf_hot (36.3 dB). These are the corners where dcop reads the cascode M4 about 32 mV inside its VDSAT with its output at 0.275 V, and they miss at the balanced point too (39.7 and 39.9 dB). At the swing end A beta drops by about 3.5 dB against the balanced point.
 - `pmos_well_forward_bias` at ss_cold (335 mV) and fs_cold (317 mV). The companions XM5A and XM5B have the largest bias, their wells on VD with their sources about 0.3 V higher.
 
 The fixes are in the OTA. Sizing M1 and M2 for VGS1 above VSG3 first keeps VD up at fs_cold. Moving the shifter and companion wells onto their sources removes the forward bias and raises VSG3 and VSG5, which the VD window then has to absorb.
