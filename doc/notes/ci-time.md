@@ -16,7 +16,8 @@ The noise, loop and supply-rejection benches now solve three operating points (t
 | psrr, one sample | tt | | 1 min 29 s | 30 samples |
 | offset, one sample | tt | about 10 s | 11.5 s | 30 samples |
 | offset, 30 samples | tt | | 5 min 44 s | |
+| psrr, 30 samples | tt | | 32 min 3 s | |
 | mirror, dcop, switch | tt | | about 1 s each | 5 corners |
 | row | tt | | 11 s | 5 corners |
 
-The 30 offset samples cost about 6 min of one core, so about 43 s of wall time on 8 cores. The supply-rejection bench is now the largest item: 30 samples of about 90 s are about 45 min of one core, about 6 min of wall time on 8 cores. The loop bench at ff_hot (5 min) is now the longest single run. Together the changes add about 50 min of CPU time to the 27 min of the last full run, so a full run on 8 cores should take about 10 min of wall time before the drawn core's extraction. A full run was not made here.
+The 30 offset samples cost about 6 min of one core, so about 43 s of wall time on 8 cores. The supply-rejection bench is now the largest item: its 30 samples took 32 min of one core, about 4 min of wall time on 8 cores. The loop bench (4 to 5 min a corner) is now the longest single run. Together the changes add roughly 40 min of CPU time to the 27 min of the last full run, so a full run on 8 cores should take under 10 min of wall time before the drawn core's extraction. A full run was not made here. These times were taken while other simulations shared the machine (load average about 5.5 on 8 cores), so they are on the high side.
