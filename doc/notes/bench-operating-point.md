@@ -55,6 +55,20 @@ The amplify phase starts at the dark level, with outp - outn at -0.25 V and one 
 
 The loop bench's two copies now have their own vcm resistors, so they share only ideal sources, and both are driven in the same differential analysis. A test checks that sharing and that every bleed returns to the opposite output through its offset source.
 
+On the present design the swing ends change little except the loop gain (see the note on the mirror rows) and the supply rejection:
+
+| Bench and command | Corner | Balanced | Low end | High end | Reported |
+|---|---|---|---|---|---|
+| noise, `signoff sim signoff/giecol.toml noise --corner C` | tt | 27.69 | 27.70 | 27.69 | 27.70 nV/rtHz |
+| | ff_hot | 31.33 | 31.34 | 31.34 | 31.34 nV/rtHz |
+| | sf_hot | 31.21 | 31.23 | 31.22 | 31.23 nV/rtHz |
+| loop, `signoff sim signoff/giecol.toml loop --corner C`, abeta | tt | 41.60 | 41.05 | 41.05 | 41.05 dB |
+| | ff_hot | 39.69 | 36.90 | 36.90 | 36.90 dB |
+| | sf_hot | 39.86 | 36.34 | 36.35 | 36.34 dB |
+| psrr, `signoff sim -j 1 signoff/giecol.toml psrr --corner tt`, 30 samples | tt | | | | 71.9 to 83.7 dB |
+
+The supply rejection's worst sample reads 71.9 dB, against 74.7 dB in the last full run with the balanced point alone. The loop's margins did not move with the swing at any corner: pm_deg 84.4 (ff_hot) to 89.9 deg (sf_hot), reset_pm_deg 49.4 deg and cm_pm_deg 50.3 deg at ff_hot, the same as the last full run.
+
 ## A railed CMFB
 
 On a scratch copy of the project with vcmfb tied to vss by a voltage source in the noise deck, `signoff sim signoff/giecol.toml noise --corner tt` printed
