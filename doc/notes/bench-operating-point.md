@@ -67,7 +67,7 @@ On the present design the swing ends change little except the loop gain (see the
 | | sf_hot | 39.86 | 36.34 | 36.35 | 36.34 dB |
 | psrr, `signoff sim -j 1 signoff/giecol.toml psrr --corner tt`, 30 samples | tt | | | | 71.9 to 83.7 dB |
 
-The supply rejection's worst sample reads 71.9 dB, against 74.7 dB in the last full run with the balanced point alone. The loop's margins did not move with the swing at any corner: pm_deg 84.4 (ff_hot) to 89.9 deg (sf_hot), reset_pm_deg 49.4 deg and cm_pm_deg 50.3 deg at ff_hot, the same as the last full run.
+The supply rejection's worst sample reads 71.9 dB, against 74.7 dB in the last full run with the balanced point alone. The loop's margins, taken as the worst of the three points, read the same as the balanced point alone did in the last full run: pm_deg 84.4 deg, reset_pm_deg 49.4 deg and cm_pm_deg 50.3 deg at ff_hot.
 
 ## A railed CMFB
 
