@@ -58,14 +58,15 @@ def step_edge(t, v):
 
 
 def settling_time(t, y, t_edge, band_frac=1e-3, final_window=100e-9, before_window=20e-9):
-    """Time from t_edge to the last exit of y from the band around its final value."""
+    """Time from t_edge to the last exit of y from a band of band_frac times its final value."""
     t, y = _as_arrays(t, y)
     final = _window_mean(t, y, t[-1] - final_window, t[-1])
     before = _window_mean(t, y, t_edge - before_window, t_edge)
-    step = final - before
-    if step == 0:
+    if final == before:
         raise MeasureError("no step at the edge")
-    band = band_frac * abs(step)
+    if final == 0:
+        raise MeasureError("final value is zero, so a band relative to it is empty")
+    band = band_frac * abs(final)
 
     outside = np.abs(y - final) > band
     if np.any(outside & (t >= t[-1] - final_window)):
@@ -227,3 +228,169 @@ def worst_corner(values, sense):
     pick = max if sense == "max" else min
     corner = pick(values, key=lambda name: values[name])
     return corner, values[corner]
+
+
+def furthest_from(values, centre):
+    """Name and value of the figure furthest from centre, given as a dict name -> value."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"value at {name} is not finite")
+    name = max(values, key=lambda key: abs(values[key] - centre))
+    return name, values[name]
+
+
+def fit_rational(f, H, zeros, poles):
+    """Least-squares fit of N(s)/D(s), D(0) = 1, to a complex response; returns (zeros, poles, rms) in rad/s.
+
+    The linear fit of Levy starts a least-squares refinement of the relative error.
+    """
+    from scipy.optimize import least_squares
+
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    H = np.asarray(H, dtype=complex)
+    scale = 2 * np.pi * math.sqrt(f[0] * f[-1])
+    x = s / scale
+    weight = 1 / np.abs(H)
+
+    columns = [x ** k for k in range(zeros + 1)] + [-(x ** k) * H for k in range(1, poles + 1)]
+    matrix = np.column_stack(columns) * weight[:, None]
+    target = H * weight
+    start, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                np.concatenate([target.real, target.imag]), rcond=None)
+
+    def model(p):
+        numerator = np.polyval(p[zeros::-1], x)
+        denominator = np.polyval(np.concatenate((p[:zeros:-1], [1.0])), x)
+        return numerator / denominator
+
+    def residual(p):
+        error = (model(p) - H) * weight
+        return np.concatenate([error.real, error.imag])
+
+    p = least_squares(residual, start, x_scale="jac", max_nfev=2000).x
+    rms = float(np.sqrt(np.mean(np.abs(model(p) - H) ** 2 * weight ** 2)))
+    zero_roots = np.roots(p[zeros::-1]) * scale
+    pole_roots = np.roots(np.concatenate((p[:zeros:-1], [1.0]))) * scale
+    return zero_roots, pole_roots, rms
+
+
+def pole_pair(f, H, orders=((1, 2), (2, 3)), band_db=20, max_rms=0.01):
+    """Q and natural frequency (Hz) of the dominant pole pair of a low-pass response.
+
+    The fit runs from the first point up to where |H| first falls band_db below it. Each
+    (zeros, poles) order is tried in turn and the first that leaves at most max_rms relative
+    error is kept. The pair is the lowest complex pair, or the two lowest real poles when
+    none is complex. Returns (q, natural frequency, rms error, order).
+    """
+    f, H = np.asarray(f, dtype=float), np.asarray(H, dtype=complex)
+    if f.ndim != 1 or H.shape != f.shape:
+        raise MeasureError("frequency and response must be vectors of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(H))):
+        raise MeasureError("response holds NaN or infinite values")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(H == 0):
+        raise MeasureError("response is zero at some frequency")
+
+    below = np.nonzero(np.abs(H) < abs(H[0]) * 10 ** (-band_db / 20))[0]
+    end = below[0] if len(below) else len(f)
+    errors = []
+    for zeros, poles in orders:
+        if end < 3 * (zeros + poles + 1):
+            raise MeasureError(f"only {end} points before the response falls {band_db} dB")
+        _, roots, rms = fit_rational(f[:end], H[:end], zeros, poles)
+        errors.append(f"{100 * rms:.2g} % with {zeros} zeros and {poles} poles")
+        if rms <= max_rms:
+            break
+    else:
+        raise MeasureError(f"no fit within {100 * max_rms:.2g} % rms error: {', '.join(errors)}")
+    if np.any(roots.real >= 0):
+        raise MeasureError("fit has a pole in the right half plane")
+
+    upper = roots[roots.imag > 1e-9 * np.abs(roots)]
+    if len(upper):
+        pole = upper[np.argmin(np.abs(upper))]
+        natural = abs(pole)
+        q = natural / (-2 * pole.real)
+    else:
+        first, second = sorted(-roots.real)[:2]
+        natural = math.sqrt(first * second)
+        q = natural / (first + second)
+    return float(q), float(natural / (2 * np.pi)), rms, (zeros, poles)
+
+
+def plateau_gain(f, T, tolerance_db=0.5):
+    """|T| in dB on the plateau between the low-frequency corners of a loop and its dominant pole.
+
+    Leakage across the feedback capacitors gives T a phase lead at the lowest frequencies, and
+    the dominant pole a lag above the plateau, so the plateau is read where the phase of T
+    falls through zero, or at the first point when the sweep starts with no phase lead. |T| must
+    stay within tolerance_db over a decade around that point.
+    """
+    f = np.asarray(f, dtype=float)
+    T = np.asarray(T, dtype=complex)
+    if f.ndim != 1 or T.shape != f.shape or len(f) < 2:
+        raise MeasureError("frequency and loop gain must be vectors of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(T))) or np.any(T == 0):
+        raise MeasureError("loop gain holds zero, NaN or infinite values")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees, not near 0")
+    log_f = np.log10(f)
+    magnitude_db = 20 * np.log10(np.abs(T))
+
+    if phase[0] <= 0:
+        centre = log_f[0]
+        low, high = log_f[0], log_f[0] + 1
+    else:
+        falls = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
+        if len(falls) == 0:
+            raise MeasureError("the phase of T never falls through zero, so the sweep shows no plateau")
+        i = falls[0]
+        centre = log_f[i] + phase[i] / (phase[i] - phase[i + 1]) * (log_f[i + 1] - log_f[i])
+        low, high = centre - 0.5, centre + 0.5
+    if low < log_f[0] - 1e-9 or high > log_f[-1] + 1e-9:
+        raise MeasureError(f"the decade around {10 ** centre:.3g} Hz is not inside the sweep")
+    inside = (log_f >= low - 1e-9) & (log_f <= high + 1e-9)
+    spread = magnitude_db[inside].max() - magnitude_db[inside].min()
+    if spread > tolerance_db:
+        raise MeasureError(f"|T| moves {spread:.2f} dB over the decade around {10 ** centre:.3g} Hz, "
+                           "so the loop shows no plateau")
+    return float(np.interp(centre, log_f, magnitude_db))
+
+
+def move_against_settling(t, y, t_step, fit_window=100e-9, final_window=20e-9, max_rms=1e-5):
+    """Move of y at t_step, read in the final window against its settling before the step.
+
+    y is fitted with a + b exp(-t/tau) over fit_window before t_step and the fit is carried
+    to the final window, so a waveform still settling from an earlier edge reads zero when
+    the step leaves it alone.
+    """
+    from scipy.optimize import curve_fit
+
+    t, y = _as_arrays(t, y)
+    start = t_step - fit_window
+    if start < t[0] or t_step > t[-1] - final_window:
+        raise MeasureError(f"fit window from {start:g} s or final window after {t_step:g} s lies outside the record")
+    grid = np.linspace(start, t_step, 201)
+    samples = np.interp(grid, t, y)
+
+    def settling(x, level, amplitude, tau):
+        return level + amplitude * np.exp(-(x - start) / tau)
+
+    guess = (samples[-1], samples[0] - samples[-1], fit_window / 3)
+    try:
+        with np.errstate(over="ignore", invalid="ignore"):
+            params, _ = curve_fit(settling, grid, samples, p0=guess, maxfev=5000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"settling before the step does not fit an exponential: {error}") from None
+    rms = float(np.sqrt(np.mean((settling(grid, *params) - samples) ** 2)))
+    if not np.all(np.isfinite(params)) or params[2] <= 0 or rms > max_rms:
+        raise MeasureError(f"settling before the step does not fit an exponential ({rms:.3g} rms)")
+
+    final = np.linspace(t[-1] - final_window, t[-1], 51)
+    return float(np.mean(np.interp(final, t, y)) - np.mean(settling(final, *params)))

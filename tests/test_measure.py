@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, loop_margins,
-                            mean_current, settling_time, start_time, step_edge, step_gain, worst_corner)
+                            mean_current, move_against_settling, plateau_gain, pole_pair, settling_time, start_time, step_edge, step_gain,
+                            worst_corner)
 
 TAU = 20e-9
 
@@ -36,15 +37,29 @@ def test_step_edge_without_step_fails():
 
 
 # SETTLING
+# The band is 0.1 % of the final value (0.25 mV at +0.25 V), not of the 0.5 V step, so a
+# step from -0.25 to +0.25 V takes TAU ln(2000) and one from 0 to 0.5 V takes TAU ln(1000).
 @pytest.mark.parametrize("direction", [1, -1])
 def test_settling_of_single_pole(direction):
     t, _, y, t_edge = single_pole(direction)
-    assert settling_time(t, y, t_edge) == pytest.approx(TAU * math.log(1000), rel=0.01)
+    assert settling_time(t, y, t_edge) == pytest.approx(TAU * math.log(2000), rel=0.01)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.25, 1000), (0.0, 2000), (-0.125, 4000)])
+def test_settling_band_follows_the_final_value(offset, expected):
+    t, _, y, t_edge = single_pole(1)
+    assert settling_time(t, y + offset, t_edge) == pytest.approx(TAU * math.log(expected), rel=0.01)
 
 
 def test_settling_band_scales():
     t, _, y, t_edge = single_pole(1)
-    assert settling_time(t, y, t_edge, band_frac=1e-2) == pytest.approx(TAU * math.log(100), rel=0.01)
+    assert settling_time(t, y, t_edge, band_frac=1e-2) == pytest.approx(TAU * math.log(200), rel=0.01)
+
+
+def test_settling_to_zero_fails():
+    t, _, y, t_edge = single_pole(1)
+    with pytest.raises(MeasureError):
+        settling_time(t, y - 0.25, t_edge)
 
 
 def test_settling_takes_last_exit():
@@ -173,3 +188,143 @@ def test_worst_corner_both_orders_and_senses(order):
 def test_worst_corner_rejects_bad_sense():
     with pytest.raises(MeasureError):
         worst_corner({"tt": 1.0}, "largest")
+
+
+# POLE PAIR
+F0 = 40e6
+
+
+def mirror_transfer(q, zero=-35e6, cascode=True, f=None):
+    """Pole pair of quality q at F0 with one zero (negative: left half plane), and optionally
+    the cascode's pole at 200 MHz with its right-half-plane zero at 370 MHz."""
+    f = np.logspace(4, 10, 121) if f is None else f
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * F0
+    H = -0.96 * (1 - s / (2 * np.pi * zero)) / (1 + s / (q * w0) + (s / w0) ** 2)
+    if cascode:
+        H = H * (1 - s / (2 * np.pi * 370e6)) / (1 + s / (2 * np.pi * 200e6))
+    return f, H
+
+
+@pytest.mark.parametrize("q", [0.4, 0.6, 0.707, 0.9, 1.5, 3.0])
+@pytest.mark.parametrize("cascode", [False, True])
+def test_pole_pair_recovers_q(q, cascode):
+    f, H = mirror_transfer(q, cascode=cascode)
+    q_fit, natural, rms, order = pole_pair(f, H)
+    assert q_fit == pytest.approx(q, rel=0.02)
+    assert natural == pytest.approx(F0, rel=0.02)
+    assert rms < 1e-3
+    assert order == ((2, 3) if cascode else (1, 2))
+
+
+def test_pole_pair_with_right_half_plane_zero():
+    f, H = mirror_transfer(0.9, zero=300e6)
+    assert pole_pair(f, H)[0] == pytest.approx(0.9, rel=0.02)
+
+
+def test_pole_pair_two_real_poles():
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    H = 1 / ((1 + s / (2 * np.pi * 10e6)) * (1 + s / (2 * np.pi * 90e6)))
+    assert pole_pair(f, H)[0] == pytest.approx(math.sqrt(10 * 90) / 100, rel=0.02)
+
+
+def test_pole_pair_rejects_an_unstable_fit():
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * F0
+    H = 1 / (1 - s / (2 * w0) + (s / w0) ** 2)
+    with pytest.raises(MeasureError):
+        pole_pair(f, H)
+
+
+def test_pole_pair_rejects_a_poor_fit():
+    f, H = mirror_transfer(0.9)
+    with pytest.raises(MeasureError):
+        pole_pair(f, H, orders=((1, 2),))
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "zero"])
+def test_pole_pair_rejects_bad_input(bad):
+    f, H = mirror_transfer(0.9)
+    if bad == "nan":
+        H[5] = np.nan
+    elif bad == "short":
+        f, H = f[:5], H[:5]
+    else:
+        H[7] = 0
+    with pytest.raises(MeasureError):
+        pole_pair(f, H)
+
+
+# DC LOOP GAIN
+def loop_with(a0=100.0, pole=100e3, leak=None):
+    """Single-pole loop gain, optionally with a leakage corner below it."""
+    f = np.logspace(2, 9, 281)
+    T = a0 / (1 + 1j * f / pole)
+    if leak is not None:
+        T = T * (1j * f / leak) / (1 + 1j * f / leak)
+    return f, T
+
+
+def test_plateau_without_phase_lead_is_the_first_point():
+    assert plateau_gain(*loop_with()) == pytest.approx(40.0, abs=0.01)
+    assert plateau_gain(*loop_with(a0=50.0)) == pytest.approx(20 * math.log10(50), abs=0.01)
+
+
+@pytest.mark.parametrize("leak", [15.0, 70.0])
+def test_plateau_above_a_leakage_corner(leak):
+    # phase zero at sqrt(leak x pole), where |T| is a0 less a few hundredths of a dB
+    assert plateau_gain(*loop_with(leak=leak)) == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pole, leak", [(300.0, None), (3e3, 1e3)])
+def test_plateau_rejects_a_slope(pole, leak):
+    with pytest.raises(MeasureError):
+        plateau_gain(*loop_with(pole=pole, leak=leak))
+
+
+def test_plateau_needs_its_decade():
+    f, T = loop_with()
+    with pytest.raises(MeasureError):
+        plateau_gain(f[:20], T[:20])
+
+
+def test_plateau_rejects_an_inverted_loop():
+    f, T = loop_with()
+    with pytest.raises(MeasureError):
+        plateau_gain(f, -T)
+
+
+# MOVE AGAINST SETTLING
+def settling_bus(step=0.0, ripple=0.0):
+    t = np.arange(0, 300e-9, 0.5e-9)
+    bus = -0.2477 - 0.010 * np.exp(-t / 40e-9) + ripple * np.sin(2 * np.pi * t / 30e-9)
+    return t, bus + np.where(t >= 201e-9, step, 0.0)
+
+
+@pytest.mark.parametrize("step", [0.4e-3, -0.4e-3, 2e-3])
+def test_move_against_settling_reads_the_step(step):
+    t, bus = settling_bus(step)
+    assert move_against_settling(t, bus, 200e-9) == pytest.approx(step, abs=2e-6)
+
+
+def test_settling_alone_reads_zero():
+    t, bus = settling_bus()
+    assert abs(move_against_settling(t, bus, 200e-9)) < 1e-6
+    # a plain before-and-after difference would read the settling as a move
+    assert np.mean(bus[-40:]) - np.mean(bus[(t > 180e-9) & (t < 200e-9)]) > 50e-6
+
+
+def test_move_against_settling_rejects_a_poor_fit():
+    t, bus = settling_bus(ripple=0.1e-3)
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 200e-9)
+
+
+def test_move_against_settling_needs_its_windows():
+    t, bus = settling_bus()
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 50e-9)
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 290e-9)

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,7 +51,7 @@ def two_pole_margin(a0, f1, f2):
 @pytest.mark.parametrize("case", ["row_rising.raw", "row_falling.raw"])
 def test_row_single_pole(tmp_path, case):
     values = figures(run("benches/post_row.py", bench_folder(tmp_path, row=case)))
-    assert values["t_settle_ns"] == pytest.approx(20 * math.log(1000), rel=0.01)
+    assert values["t_settle_ns"] == pytest.approx(20 * math.log(2000), rel=0.01)
     assert values["gain"] == pytest.approx(4.0, rel=1e-3)
     assert values["vocm_err_mv"] == pytest.approx(5.0, rel=1e-3)
     assert values["idd_ma"] == pytest.approx(0.5, rel=1e-3)
@@ -71,6 +72,12 @@ def test_offset_rows(tmp_path):
     values = figures(run("benches/post_offset.py", bench_folder(tmp_path, offset="offset.raw")))
     assert values["vos_out_mv"] == pytest.approx(2.0, abs=0.01)
     assert values["bus_err_mv"] == pytest.approx(0.7, abs=0.01)
+    assert values["bus_step_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_offset_without_pixel_step_fails(tmp_path):
+    result = run("benches/post_offset.py", bench_folder(tmp_path, offset="offset_no_step.raw"))
+    assert result.returncode != 0 and "step" in result.stderr
 
 
 # START-UP
@@ -84,23 +91,130 @@ def test_startup_three_runs(tmp_path):
 
 
 # LOOP
-def test_loop_margins(tmp_path):
-    values = figures(run("benches/post_loop.py", bench_folder(tmp_path, loop="loop.raw")))
-    margin, unity = two_pole_margin(1e4, 1e3, 10e6)
-    assert values["pm_deg"] == pytest.approx(margin, abs=0.2)
-    assert values["ugf_mhz"] == pytest.approx(unity * 1e-6, rel=0.01)
-    assert values["gm_db"] == pytest.approx(-20 * math.log10(1e4 / abs((1 + 1e6j) * (1 + 100j))), abs=0.01)
+def loop_folder(tmp_path, swap_ends=False):
+    names = {"loop_0": "loop_0", "loop_1": "loop_2" if swap_ends else "loop_1",
+             "loop_2": "loop_1" if swap_ends else "loop_2", "loop_reset": "loop_reset"}
+    return bench_folder(tmp_path, **{name: f"{case}.raw" for name, case in names.items()})
+
+
+@pytest.mark.parametrize("swap_ends", [False, True])
+def test_loop_worst_over_the_swing(tmp_path, swap_ends):
+    from make_cases import LOOP_POINTS
+
+    values = figures(run("benches/post_loop.py", loop_folder(tmp_path, swap_ends)))
+    points = LOOP_POINTS.values()
+    margins = [two_pole_margin(*point["t_dm"]) for point in points]
+    worst = min(margins)
+    assert values["pm_deg"] == pytest.approx(worst[0], abs=0.3)
+    assert values["ugf_mhz"] == pytest.approx(worst[1] * 1e-6, rel=0.01)
+    assert values["gm_db"] == pytest.approx(min(-20 * math.log10(abs(a0 / ((1 + 1e9j / f1) * (1 + 1e9j / f2))))
+                                               for a0, f1, f2 in (point["t_dm"] for point in points)), abs=0.01)
     x = math.sqrt(2 ** (2 / 3) - 1)
     assert values["reset_pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.5)
-    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 30e6)[0], abs=0.5)
-    assert values["pm_short_deg"] == pytest.approx(two_pole_margin(1e4, 1e3, 20e6)[0], abs=0.5)
-    assert values["a0_db"] == pytest.approx(20 * math.log10(2000 / abs(1 + 0.1j)), abs=0.01)
+    assert values["cm_pm_deg"] == pytest.approx(min(two_pole_margin(*point["t_cm"])[0] for point in points), abs=0.5)
+    assert values["pm_short_deg"] == pytest.approx(min(two_pole_margin(*point["t_short"])[0] for point in points),
+                                                   abs=0.5)
+    assert values["a0_db"] == pytest.approx(20 * math.log10(1000 / abs(1 + 0.1j)), abs=0.01)
+
+    # the balanced point has the lowest A beta but is not a swing end
+    assert values["abeta_db"] == pytest.approx(20 * math.log10(80), abs=0.01)
+    assert values["abeta_balanced_db"] == pytest.approx(20 * math.log10(60), abs=0.01)
+
+
+def test_loop_worst_points_differ():
+    from make_cases import LOOP_POINTS
+
+    points = list(LOOP_POINTS.values())
+    worst = {key: min(range(3), key=lambda index: two_pole_margin(*points[index][key])[0])
+             for key in ("t_dm", "t_short", "t_cm")}
+    assert len(set(worst.values())) == 3
+
+
+def test_loop_missing_swing_end_fails(tmp_path):
+    folder = loop_folder(tmp_path)
+    (folder / "loop_2.raw").unlink()
+    result = run("benches/post_loop.py", folder)
+    assert result.returncode != 0 and "loop_2.raw" in result.stderr
 
 
 # NOISE
-def test_noise_floor(tmp_path):
-    values = figures(run("benches/post_noise.py", bench_folder(tmp_path, noise="noise.raw")))
-    assert values["vn_in_nv"] == pytest.approx(math.sqrt(1.1) * 10, rel=0.005)
+@pytest.mark.parametrize("case, worst", [("noise_low_worst.raw", "low"), ("noise_high_worst.raw", "high")])
+def test_noise_worst_of_three_points(tmp_path, case, worst):
+    values = figures(run("benches/post_noise.py", bench_folder(tmp_path, noise=case)))
+    floor = math.sqrt(1.1) * 10
+    assert values["vn_in_nv"] == pytest.approx(1.2 * floor, rel=0.005)
+    assert values[f"vn_{worst}_nv"] == pytest.approx(1.2 * floor, rel=0.005)
+    assert values["vn_balanced_nv"] == pytest.approx(floor, rel=0.005)
+
+
+# MIRROR
+def mirror_response(q):
+    f = np.logspace(4, 10, 121)
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * 40e6
+    cascode = (1 - s / (2 * np.pi * 370e6)) / (1 + s / (2 * np.pi * 200e6))
+    return f, -0.96 * (1 + s / (2 * np.pi * 35e6)) / (1 + s / (q * w0) + (s / w0) ** 2) * cascode
+
+
+@pytest.mark.parametrize("q_a, q_b", [(0.6, 1.2), (1.2, 0.6)])
+def test_mirror_reports_the_worse_side(tmp_path, q_a, q_b):
+    f, transfer_a = mirror_response(q_a)
+    _, transfer_b = mirror_response(q_b)
+    write_raw(tmp_path / "mirror.raw", [("AC Analysis", [
+        ("frequency", "frequency", f), ("transfer_a", "notype", transfer_a), ("transfer_b", "notype", transfer_b)])])
+    values = figures(run("benches/post_mirror.py", tmp_path))
+    assert values["q_local"] == pytest.approx(1.2, rel=0.02)
+    assert values["q_local_a"] == pytest.approx(q_a, rel=0.02)
+    assert values["f_local_mhz"] == pytest.approx(40, rel=0.02)
+
+
+# DCOP
+DCOP_CELLS = """.subckt core vdd vss out
+XM3B vss vdb vgb vdb sg13_lv_pmos w=2u l=0.5u ng=1
+XMT vsp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XM1B1 vdb vgb vss vss sg13_lv_nmos w=2u l=1u ng=1
+.ends core
+"""
+
+
+def dcop_folder(folder, low, high):
+    """Two op plots; each of low and high is (VD, VD2, ratio, VG)."""
+    (folder / "run.sp").write_text("dcop test deck\nxo vdd 0 outn core\n.end\n")
+    (folder / "cells.spice").write_text(DCOP_CELLS)
+    for point, (vd, vd2, ratio, vg) in (("low", low), ("high", high)):
+        vectors = [("v(vdd)", "voltage", [1.2]), ("v(xo.vdb)", "voltage", [vd]), ("v(xo.vd2b)", "voltage", [vd2]),
+                   ("v(xo.vgb)", "voltage", [vg]), ("v(xo.vsp)", "voltage", [0.9]), ("v(xo.vbp)", "voltage", [0.6]),
+                   ("v(outn)", "voltage", [0.275]), ("mirror_ratio", "notype", [ratio])]
+        write_raw(folder / f"dcop_{point}.raw", [("Operating Point", vectors)])
+    return folder
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_dcop_worse_of_both_ends(tmp_path, swap):
+    low, high = (0.100, 0.120, 1.02, 0.38), (0.105, 0.145, 0.96, 0.30)
+    if swap:
+        low, high = high, low
+    values = figures(run("benches/post_dcop.py", dcop_folder(tmp_path, low, high)))
+    assert values["mirror_ratio"] == pytest.approx(0.96)
+    assert values["vd_vd2_mv"] == pytest.approx(40.0)
+    assert values["vd_mv"] == pytest.approx(100.0)
+    assert values["well_forward_mv"] == pytest.approx(280.0)
+
+
+def test_dcop_well_on_source_reads_zero(tmp_path):
+    dcop_folder(tmp_path, (0.1, 0.1, 1.0, 0.3), (0.1, 0.1, 1.0, 0.3))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("XM3B vss vdb vgb vdb", "XM3B vss vdb vgb vgb"))
+    values = figures(run("benches/post_dcop.py", tmp_path))
+    assert values["well_forward_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["dcop_high.raw", "cells.spice"])
+def test_dcop_missing_input_fails(tmp_path, missing):
+    dcop_folder(tmp_path, (0.1, 0.1, 1.0, 0.3), (0.1, 0.1, 1.0, 0.3))
+    (tmp_path / missing).unlink()
+    result = run("benches/post_dcop.py", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 # FAILURES
@@ -109,9 +223,14 @@ def test_noise_floor(tmp_path):
     ("benches/post_offset.py", "offset"),
     ("benches/post_loop.py", "loop"),
     ("benches/post_noise.py", "noise"),
+    ("benches/post_mirror.py", "mirror"),
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw", "empty.raw"])
 def test_bad_raw_file_fails(tmp_path, script, name, case):
+    if name == "loop":
+        loop_folder(tmp_path)
+        name = "loop_0"
+        (tmp_path / "loop_0.raw").unlink()
     if case is not None:
         shutil.copy(CASES / case, tmp_path / f"{name}.raw")
     result = run(script, tmp_path)
