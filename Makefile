@@ -2,10 +2,10 @@ CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
 BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
 
-.PHONY: test pytest signoff table pending layout pictures crossings $(BENCHES)
+.PHONY: test pytest signoff table pending layout rules pictures crossings $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
-test: pytest layout signoff
+test: pytest layout rules signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -41,6 +41,10 @@ build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Our own measure of LU.b and the wide-metal spacing, beside the kit's deck in signoff
+rules: layout
+	python3 -m giecol.layout_rules $(DRAWN:%=build/layout/%.gds)
 
 pictures: $(DRAWN:%=doc/%.png)
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a second
-review of the plan added four cases (C1 to C4). The table keeps each failing case, its
+review of the plan added four cases (C1 to C4). The first landing and the plan revised for
+noise were read again, which added D1 to D12. The table keeps each failing case, its
 severity, what the design does about it, and the run or test in this repository that
 shows it. Every bench named here is run by ``signoff run signoff/giecol.toml`` at the
 five corners unless a row says otherwise. Figures live in the README's results table.
@@ -24,7 +25,7 @@ five corners unless a row says otherwise. Figures live in the README's results t
        after reset release) start the output at -0.25 V, so each side stays within 0.275
        to 0.525 V.
      - ``row`` (gain, output common mode at full scale), ``dcop`` with outn held at 0.275 V
-       (rows ``mirror_m4_headroom``, ``mirror_m2_headroom``, ``mirror_ratio``).
+       (row ``mirror_ratio``), ``loop`` (row ``swing_end_loop_gain``, see D6).
    * - R2
      - The shifter's local loop (VD, shifter, VG, M1) rings with Q of 2 to 12 and lifts
        the main loop above 0 dB near -180 degrees, while the first crossing still reads
@@ -49,9 +50,8 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - serious
      - VD2 set by the companion follower from VD, the shifter starved and wide, M1 and
        M2 long enough for a ratio near 1.
-     - ``dcop`` at the five corners (rows ``mirror_vd``, ``mirror_m1_headroom``,
-       ``mirror_ratio``). The crossings sf_cold and fs_hot have not been run yet and are
-       on the pending list.
+     - ``dcop`` at the five corners (rows ``mirror_vd``, ``mirror_vd_match``,
+       ``mirror_ratio``), and at sf_cold and fs_hot by ``make crossings``.
    * - R5
      - With the reset switch open the summing nodes have no DC path, and the mode flops
        see no clock edge, so small-signal benches would run at a bias and mode that the
@@ -59,8 +59,8 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - serious
      - A noiseless bleed across each Cf (1 kohm at DC, 1 Tohm in the small-signal
        analyses), the mode set by .nodeset and the operating point taken by a transient
-       from those values. Each deck prints ``op_faults`` and stops unless the summing
-       nodes are within 10 mV of their outputs and every control is within 5 % of a rail.
+       from those values. Each deck prints ``op_faults`` and stops unless every control is
+       within 5 % of a rail and the operating point passes the checks of D4.
      - ``loop``, ``noise``, ``psrr`` (the check inside each deck),
        ``tests/test_bench_wiring.py`` (the decks wire the blocks as the top level does,
        and a miswired deck is caught), and one run of ``loop`` at tt without the bleed,
@@ -81,8 +81,9 @@ five corners unless a row says otherwise. Figures live in the README's results t
        at ss_cold leaves a gain margin between -5 and +5 dB.
      - serious
      - Reset switch NMOS of 14 um, 398 ohm at ss_cold. On the reworked OTA the switch
-       was no longer the limit but the mirror poles were, so giecol_fbnet switches 4 pF
-       onto each output during reset only (see the note on the reset-phase margin).
+       was no longer the limit but the mirror poles were, so giecol_fbnet switches 5 pF
+       onto each output during reset only, and 25 pF since the redesign for noise (D7,
+       and the note on the reset-phase margin).
      - ``switch`` (row ``reset_switch_resistance``), ``loop`` (``reset_phase_margin``).
    * - R8
      - Entering bias-observe after input-short tied the 10 pF bus at 0.4 V to vbp.
@@ -135,3 +136,91 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - PMOS cascodes on the output sources, biased from vbc in giecol_bias. The NMOS side
        still limits the gain, so the stretch row stays unmet.
      - ``loop`` (``open_loop_gain`` at every corner).
+   * - D1
+     - At fs_cold VD read 75 mV and M1 sat inside triode, with a mirror ratio of 1.14. A
+       noise-sized mirror has VGS1 near 0.28 V, so VD falls further.
+     - serious
+     - The mirror is judged by what it must deliver: ratio 0.97 to 1.03 and VD against VD2
+       within 30 mV with the output at 0.275 V and at 0.525 V, VD at least 50 mV. The
+       redesign keeps M1 and M2 at the first cut's current density. The ratio and the VD
+       match still miss at the skewed and cold corners and stand on the pending list.
+     - ``dcop`` (rows ``mirror_ratio``, ``mirror_vd_match``, ``mirror_vd``) at the five
+       corners and the crossings.
+   * - D2
+     - The shifter and companion wells sit on VD, forward biased by up to 335 mV at
+       ss_cold.
+     - serious
+     - A row bounds the largest source-to-well forward bias of every PMOS whose well is not
+       on its source at 300 mV, computed from the node voltages and the netlist. The
+       companion was widened to keep it inside (note on the shifter headroom).
+     - ``dcop`` (row ``pmos_well_forward_bias``), ``tests/test_netlist.py``.
+   * - D3
+     - The bus-agreement row passed with the short switches dead, because the pixel sat at
+       vcm through the input-short row.
+     - serious
+     - The input-short row steps the pixel by -125 mV in its amplify phase, and the bus
+       must move by less than 1 mV. A scratch copy with the short switches dead read 379
+       to 383 mV there (note on the input-short isolation).
+     - ``offset`` (row ``short_isolation``, 30 samples at tt), ``tests/test_post.py``.
+   * - D4
+     - The operating-point checks of the small-signal benches could not fail, because the
+       bleed forces each summing node to its output.
+     - serious
+     - Each deck checks the output common mode and differential, vdd - vcmfb and the
+       OTA's current against stated windows. A scratch run with vcmfb tied to a rail
+       stopped (note on the bench operating point).
+     - ``noise``, ``loop``, ``psrr`` (the check inside each deck).
+   * - D5
+     - The small-signal benches saw only a balanced output, while the amplify phase starts
+       with one output at 0.275 V.
+     - serious
+     - noise, loop and psrr run at the balanced output and at -0.25 V and +0.25 V
+       differential, held by the OTA through a bleed returned through a bench offset,
+       and report the worse figure.
+     - ``noise``, ``loop``, ``psrr``, ``tests/test_bench_wiring.py``.
+   * - D6
+     - M2 and M4 cannot both keep VDS above VDSAT in 0.275 V at 187 uA, so VDSAT rows on
+       them can never pass.
+     - serious
+     - The VDSAT rows gave way to what they stood for, the loop gain A beta with one
+       output at 0.275 V, at least 40 dB at every corner. The margins are still printed.
+     - ``loop`` (row ``swing_end_loop_gain``), ``dcop`` (printed margins).
+   * - D7
+     - With the larger pair the reset-phase crossing rises past the switch pole, 14 to 18
+       degrees with 5 pF.
+     - serious
+     - 25 pF a side in reset only, held at vcm between resets (note on the reset-phase
+       margin).
+     - ``loop`` (row ``reset_phase_margin``), ``row`` at ss_cold for the reset settling.
+   * - D8
+     - The mirrors' noise was budgeted at 6.5 nV/rtHz, barely above their thermal floor.
+     - serious
+     - The budget carries 9 nV/rtHz. Two further attempts are recorded with their
+       per-device split, and gate tunnelling shot noise of the pair was found on top
+       (note on input-referred noise). The row stays on the pending list.
+     - ``noise`` with the per-device listing at every corner.
+   * - D9
+     - The supply table was about 100 uA short of the first cut's measured branches.
+     - serious
+     - Every cut's supply current comes from the row transient, attempts included.
+     - ``row`` (row ``supply_current`` at tt).
+   * - D10
+     - A Q read from the closed mirror's peaking cannot go below 0.707, and the loop break
+       at the shifter's gate left its well closed.
+     - moderate
+     - The closed mirror's current transfer is fitted with two poles and one zero (one
+       more pair where the fit leaves over 1 % error), and the pole pair's Q is printed.
+     - ``mirror`` (row ``mirror_local_q``), ``tests/test_measure.py`` (known Q above and
+       below 0.707).
+   * - D11
+     - 0.2 nA of summing-node leakage drifts the output 0.30 mV between the settling point
+       and the final window.
+     - moderate
+     - The leakage row is 80 pA, read with the outputs at the ends of the swing.
+     - ``switch`` (row ``summing_node_leakage``).
+   * - D12
+     - The settling band was 0.1 % of the step where the specification says 0.1 % of the
+       final value.
+     - moderate
+     - The band is 0.1 % of the final differential value, 0.25 mV at +0.25 V.
+     - ``row`` (row ``settling``), ``tests/test_measure.py`` (note on the settling band).
