@@ -37,9 +37,13 @@ proc tap {kind x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1
 }
 
-proc label_port {name layer x y index} {
+proc label_net {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
+}
+
+proc label_port {name layer x y index} {
+    label_net $name $layer $x $y
     port make $index
 }
 
@@ -211,9 +215,14 @@ proc finish {cell} {
     quit -noprompt
 }
 
-# Port label on a bus, between its first two stubs
-proc bus_port {net index} {
+# Label on a bus, between its first two stubs
+proc bus_label {net} {
     global bus span
     set xs [lsort -real -unique $span($net)]
-    label_port $net metal3 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $bus($net) $index
+    label_net $net metal3 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $bus($net)
+}
+
+proc bus_port {net index} {
+    bus_label $net
+    port make $index
 }
