@@ -11,8 +11,19 @@ set wt 4.0     ;# tail finger, l = 0.5
 set wd 5.0     ;# DDA finger, l = 0.5
 set wp 8.0     ;# folding mirror and vcmfb diode finger, l = 0.5
 set x0 16.0    ;# left edge of every row
-set load_rows {11 10 10 10}  ;# units of two fingers a row, 41 in all
-set cell_w [expr {ceil($x0 + ([tcl::mathfunc::max {*}$load_rows] + 1) * 2 * 2.38 + 2.0)}]
+set load_rows {11 10 10 10 11}  ;# units of two fingers a row, 52 in all
+set single_row 2                ;# the row that also holds the odd XMNM and XMNMY fingers
+set cap_w 36.5                  ;# XCFA, XCFB, XCRD
+set l_rd 97.0                   ;# XRD, w = 2
+
+# The capacitors lie over the device bands in two columns, the resistor XRD and
+# the vrd and vdd trunks in a column of their own on the right
+set plate [expr {$cap_w / 2.0 + 0.6}]
+set xa [expr {14.5 + $plate}]
+set xb [expr {$xa + 2 * $plate + 2.0}]
+set x_rd [expr {$xb + $plate + 2.0}]
+set cell_w [expr {ceil($x_rd + 4.5)}]
+set x_tap [expr {$x_rd - 1.8}]  ;# right end of the p-tap strips
 
 # TRUNKS
 set k 0
@@ -20,6 +31,8 @@ foreach net {vx vy vcmfb vw vz outp vcm outn vbp vbc sa1 sa2 sb1 sb2} {
     set trunk($net) [expr {2.0 + 0.8 * $k}]
     incr k
 }
+set trunk(vrd) $x_rd
+set trunk(vdd) [expr {$x_rd + 2.0}]
 
 # Units of two load fingers spread evenly along a row
 proc spread {counts} {
@@ -42,18 +55,30 @@ proc spread {counts} {
 }
 
 # Contact and gate lists of a load row: a dummy finger at each end, then units
-# whose drains sit between their two fingers
-proc load_row {order} {
+# whose drains sit between their two fingers. A single finger at a row end has
+# its drain outside and no dummy beyond it, because a dummy on its drain is a
+# device that the schematic does not have.
+proc load_row {order {left ""} {right ""}} {
     set drain {X vx Y vy M vcmfb W vw}
     set gate {X vx Y vy M vx W vy}
-    set contacts {vss vss}
-    set gates {vss}
+    if {$left eq ""} {
+        set contacts {vss vss}
+        set gates {vss}
+    } else {
+        set contacts [list [dict get $drain $left] vss]
+        set gates [list [dict get $gate $left]]
+    }
     foreach unit $order {
         lappend contacts [dict get $drain $unit] vss
         lappend gates [dict get $gate $unit] [dict get $gate $unit]
     }
-    lappend contacts vss
-    lappend gates vss
+    if {$right eq ""} {
+        lappend contacts vss
+        lappend gates vss
+    } else {
+        lappend contacts [dict get $drain $right]
+        lappend gates [dict get $gate $right]
+    }
     return [list $contacts $gates]
 }
 
@@ -62,17 +87,21 @@ set yb 1.6
 
 # NMOS LOADS
 # One even spread of all units, cut into rows, every other row reversed
-set order [spread {M 15 X 10 Y 10 W 6}]
+set order [spread {M 22 X 10 Y 10 W 10}]
 set row 0
 foreach n $load_rows {
     set units [lrange $order 0 [expr {$n - 1}]]
     set order [lrange $order $n end]
     if {$row % 2} {set units [lreverse $units]}
+    if {$row == $single_row} {
+        lassign [load_row $units M W] contacts gates
+    } else {
+        lassign [load_row $units] contacts gates
+    }
     incr row
-    lassign [load_row $units] contacts gates
     set top [buses {vx vy vcmfb vw} [expr {$yb + 1.1 + $wn + 0.38}] 1.5]
     mos loads$row sg13_lv_nmos $wn 2 $contacts $gates $x0 $yb vss
-    tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+    tap p 0.5 $yb $x_tap [expr {$yb + 0.5}]
     draw_buses
     set yb $top
 }
@@ -82,7 +111,7 @@ set top [buses {vx vz outp outn} [expr {$yb + 1.1 + 2.0 + 0.38}]]
 set x [mos XMNS sg13_lv_nmos 2.0 2 {vss vz} {vx} $x0 $yb vss]
 set x [mos XMKA sg13_lv_nmos 2.0 0.5 {vss outp} {vz} [expr {$x + 2.0}] $yb vss]
 set x [mos XMKB sg13_lv_nmos 2.0 0.5 {vss outn} {vz} [expr {$x + 2.0}] $yb vss]
-tap p 0.5 $yb [expr {$cell_w - 0.5}] [expr {$yb + 0.5}]
+tap p 0.5 $yb $x_tap [expr {$yb + 0.5}]
 draw_buses
 set yb $top
 
@@ -151,51 +180,95 @@ set yrail1 $yb
 set yb $top
 
 # FOLDING MIRROR, VCMFB DIODE AND PULL-UP
-set top [buses {vw vcmfb vsd vbc vbp vz} [expr {$yb + 1.1 + $wp + 0.38}]]
-set x [mos fold sg13_lv_pmos $wp 0.5 {vw vdd vcmfb vdd vw} {vw vw vw vw} $x0 $yb vdd]
-set x [mos diode sg13_lv_pmos $wp 0.5 {vdd vsd vcmfb vsd vdd vsd vcmfb vsd vdd} \
-    {vcmfb vbc vbc vcmfb vcmfb vbc vbc vcmfb} [expr {$x + 2.0}] $yb vdd]
+# The fold's tap strip runs on metal1 to the vdd trunk on the right
+set top [buses {vw vcmfb vsd vrd vbc vbp vz} [expr {$yb + 1.1 + $wp + 0.38}]]
+set x [mos fold sg13_lv_pmos $wp 0.5 {vw vdd vcmfb vdd vw vdd vcmfb vdd vw} [lrepeat 8 vw] $x0 $yb vdd]
+set x [mos diode sg13_lv_pmos $wp 0.5 {vrd vsd vcmfb vsd vcmfb vsd vrd} \
+    {vcmfb vbc vbc vbc vbc vcmfb} [expr {$x + 2.0}] $yb vdd]
 set x [mos XMPZ sg13_lv_pmos 1.0 4 {vdd vz} {vbp} [expr {$x + 2.0}] $yb vdd]
 tap n 14.8 $yb [expr {$x + 0.5}] [expr {$yb + 0.5}]
+rect metal1 [expr {$x + 0.5}] $yb [expr {$trunk(vdd) + 0.3}] [expr {$yb + 0.5}]
+rail_to_trunk vdd $yb
 draw_buses
+bus_label vsd
 rect metal1 14.8 $yrail1 15.3 [expr {$yb + 0.5}]
-set yvdd [expr {$yb + 0.25}]
 rect nwell 14.2 $ywell [expr {max($x, $xtail) + 1.2}] [expr {$yb + 1.1 + $wp + 0.8}]
 set yb $top
 
-draw_trunks
+# XRD
+# Along y in the right column, vrd head at the bottom, vdd head at the top
+set yrd [expr {2.0 + $l_rd / 2.0 + 0.73}]
+set cell [magic::gencell_makecell sg13g2::rppd w 2 l $l_rd bar 0 guard 0 doports 0]
+box values 0 0 0 0
+getcell $cell child 0 0 parent ${x_rd}um ${yrd}um
+identify XRD
+set ylow [expr {$yrd - $l_rd / 2.0 - 0.28}]
+set yhigh [expr {$yrd + $l_rd / 2.0 + 0.28}]
+via 2 $x_rd $ylow h
+via 3 $x_rd $ylow
+rect metal3 [expr {$x_rd - 0.2}] [expr {$ylow - 0.2}] [expr {$x_rd + 0.2}] [expr {$ylow + 0.2}]
+lappend trunk_y(vrd) $ylow
+via 2 $x_rd $yhigh h
+hwire metal3 $yhigh [expr {$x_rd - 0.15}] [expr {$trunk(vdd) + 0.15}]
+via 3 $trunk(vdd) $yhigh
+lappend trunk_y(vdd) $yhigh
+set yb [expr {max($yb, $yhigh + 0.5)}]
 
-# FEEDFORWARD CAPACITORS
-# Bottom plates on metal5 joined to vcmfb, top plates on TopMetal1 brought to the output trunks
-set yc [expr {$yb + 9.0}]
-set xa [expr {$x0 + 9.0}]
-set xb [expr {$xa + 20.0}]
-foreach inst {XCFA XCFB} xc [list $xa $xb] {
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w 14.14 l 14.14 doports 0]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${xc}um ${yc}um
-    identify $inst
-}
-rect metal5 [expr {$trunk(vcmfb) - 0.5}] [expr {$yc - 7.67}] [expr {$xb + 7.67}] [expr {$yc - 6.67}]
-vwire metal4 $trunk(vcmfb) [lindex $trunk_y(vcmfb) end] [expr {$yc - 7.17}] 0.3
-via 4 $trunk(vcmfb) [expr {$yc - 7.17}]
-
+# CAPACITORS
+# XCFA and XCFB side by side over the loads, bottom plates joined on metal5 to
+# vcmfb, top plates on TopMetal1 to the output trunks. XCRD above them, across XRD.
 proc topvia {x y} {
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     via 4 $x $y
 }
-vwire metal4 $trunk(outp) [lindex $trunk_y(outp) end] $yc 0.3
-topvia $trunk(outp) $yc
-rect metal6 [expr {$trunk(outp) - 1.0}] [expr {$yc - 1.0}] [expr {$xa - 5.0}] [expr {$yc + 1.0}]
-vwire metal4 $trunk(outn) [lindex $trunk_y(outn) end] [expr {$yc + 10.0}] 0.3
-topvia $trunk(outn) [expr {$yc + 10.0}]
-rect metal6 [expr {$trunk(outn) - 1.0}] [expr {$yc + 9.0}] [expr {$xb + 1.0}] [expr {$yc + 11.0}]
-rect metal6 [expr {$xb - 1.0}] [expr {$yc + 5.0}] [expr {$xb + 1.0}] [expr {$yc + 11.0}]
+proc reach {net y} {
+    global trunk trunk_y
+    set ys [lsort -real $trunk_y($net)]
+    vwire metal4 $trunk($net) [expr {min($y, [lindex $ys 0])}] [expr {max($y, [lindex $ys end])}] 0.3
+}
+proc capacitor {inst xc yc} {
+    global cap_w
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_w doports 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${xc}um ${yc}um
+    identify $inst
+}
+
+set yc1 [expr {2.0 + $plate}]
+set yc2 [expr {$yc1 + 2 * $plate + 6.0}]
+capacitor XCFA $xa $yc1
+capacitor XCFB $xb $yc1
+capacitor XCRD $xb $yc2
+
+set ybot [expr {$yc1 - $plate + 0.5}]
+rect metal5 [expr {$trunk(vcmfb) - 0.5}] [expr {$ybot - 0.5}] [expr {$xb + $plate}] [expr {$ybot + 0.5}]
+reach vcmfb $ybot
+via 4 $trunk(vcmfb) $ybot
+
+reach outp $yc1
+topvia $trunk(outp) $yc1
+rect metal6 [expr {$trunk(outp) - 1.0}] [expr {$yc1 - 1.0}] [expr {$xa + 1.0}] [expr {$yc1 + 1.0}]
+set yn [expr {$yc1 + $plate + 3.0}]
+reach outn $yn
+topvia $trunk(outn) $yn
+rect metal6 [expr {$trunk(outn) - 1.0}] [expr {$yn - 1.0}] [expr {$xb + 1.0}] [expr {$yn + 1.0}]
+rect metal6 [expr {$xb - 1.0}] $yc1 [expr {$xb + 1.0}] [expr {$yn + 1.0}]
+
+set ybot2 [expr {$yc2 - $plate + 0.5}]
+rect metal5 [expr {$xb - $plate}] [expr {$ybot2 - 0.5}] [expr {$x_rd + 0.5}] [expr {$ybot2 + 0.5}]
+reach vrd $ybot2
+via 4 $x_rd $ybot2
+reach vdd $yc2
+topvia $trunk(vdd) $yc2
+rect metal6 [expr {$xb - 1.0}] [expr {$yc2 - 1.0}] [expr {$trunk(vdd) + 1.0}] [expr {$yc2 + 1.0}]
+set yb [expr {max($yb, $yc2 + $plate + 1.0)}]
+
+draw_trunks
 
 # VSS RING
-set cell_h [expr {$yc + 13.0}]
+set cell_h [expr {$yb + 1.0}]
 tap p 0 0 $cell_w 1.0
 tap p 0 [expr {$cell_h - 1.0}] $cell_w $cell_h
 tap p 0 0 1.0 $cell_h
@@ -207,5 +280,9 @@ label_port vss metal1 0.05 [expr {$cell_h / 2.0}] 2
 foreach net {outp outn vcm vbp vbc vcmfb} index {3 4 5 6 7 8} {
     label_port $net metal4 $trunk($net) [expr {[lindex $trunk_y($net) 0] + 0.3}] $index
 }
+foreach net {vx vy vw vz sa1 sa2 sb1 sb2} {
+    label_net $net metal4 $trunk($net) [expr {[lindex $trunk_y($net) 0] + 0.3}]
+}
+label_net vrd metal4 $trunk(vrd) [expr {[lindex [lsort -real $trunk_y(vrd)] 0] + 0.3}]
 
 finish giecol_cmfb
