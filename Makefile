@@ -33,7 +33,7 @@ DRAWN  := giecol_cmfb giecol_ota
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -41,6 +41,13 @@ build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -n 20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# The netlist that the benches simulate: Magic's extraction with its parallel fingers merged
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge.py ip/%.sp
+	rm -rf build/layout/$*.ext
+	mkdir -p build/layout/$*.ext
+	cd build/layout/$*.ext && CELL=$* $(MAGIC) ../../../layout/extract.tcl < /dev/null > extract.log 2>&1 || { tail -n 20 extract.log; exit 1; }
+	python3 layout/merge.py build/layout/$*.ext/flat.spice ip/$*.sp $* $@
 
 pictures: $(DRAWN:%=doc/%.png)
 
