@@ -36,7 +36,7 @@ After these, `signoff run signoff/giecol_ota.toml --only drc,lvs` passed the kit
 
 Magic's extraction of this cell holds every finger as its own device: 2124 devices against 41 instances in the schematic. `make layout` therefore also builds the project's own netlist, `build/layout/giecol_ota.spice`, and every configuration names it with `extracted`. It is built by `layout/extract.tcl` and `layout/merge.py` and differs from the sign-off's extraction as follows.
 
-- Magic extracts the flattened GDS with the same settings (capacitance only, no threshold). The wiring capacitance is Magic's, with the elements between the same two nets summed into one (5092 fF in all, the `pex` item of the run above).
+- Magic extracts the flattened GDS, capacitance only and with no threshold, as the sign-off's extraction script does. The wiring capacitance is Magic's, with the elements between the same two nets summed into one (5092 fF in all, the `pex` item of the run above).
 - Parallel fingers with the same nets, length and finger width are merged into one device. Widths and finger counts are added, and drain and source areas and perimeters are added by net.
 - A merged device takes the name of the schematic instance on the same nets. Where the schematic has several parallel instances (the pair, the mirror halves, the output sources), the merged device is split evenly among them. Probes such as `@n.xo.xm2b1.nsg13_lv_nmos[ids]` then work on the extraction, and each instance keeps its own mismatch draw, as in the schematic.
 - Shorted dummies stay in, one merged device a row type (named XL1 to XL3), which the sign-off's LVS drops.
@@ -44,7 +44,9 @@ Magic's extraction of this cell holds every finger as its own device: 2124 devic
 
 The netlist has 44 devices. The sign-off's lvs matched it to the schematic ("41 devices and 9 ports match") and its pex accepted its capacitance.
 
-Times and figures at tt, each run alone with both drawn cells in the same form:
+Magic's own merge was tried on the same GDS in a scratch folder, with `ext2spice merge conservative` and with `aggressive`. Both gave 28 devices, each written as one finger with an `M=` multiplier and that finger's junction areas, under Magic's names (X0, X1, ...), and with the eight pair instances of a side as one device. The benches' probes would find no device in that netlist, so it is not used.
+
+Times and figures at tt, with both drawn cells in the same form. Other simulations shared the machine during these runs.
 
 | Run | Schematic (`--schematic`) | Sign-off's extraction | Own extraction |
 |---|---|---|---|
@@ -54,7 +56,7 @@ Times and figures at tt, each run alone with both drawn cells in the same form:
 | row: settling | 116.7 ns | 132.2 ns | 109.4 ns |
 | row: common-mode error | 3.32 mV | 3.31 mV | 3.31 mV |
 
-The supply current read 0.887 mA in all three. The settling time moves by more than the other figures between the two extractions, which hold the same devices, areas and capacitance. We have not traced that difference.
+The supply current read 0.887 mA in all three. The settling time moves by more than the other figures between the two extractions, which hold the same total widths, junction areas and capacitance. We have not traced that difference.
 
 `signoff sim signoff/giecol.toml loop --corner tt` stops after 21 s at the bench's operating-point check, on the schematic (`--schematic`) as on the extraction. It reads vdd - vcmfb = 0.728 V against its window of 0.25 to 0.57 V and a tail current of 347 uA against 110 to 240 uA. The window predates the degenerated output sources and the 340 uA tail, so the loop bench has to be brought up to the new operating point before it can be timed. A scratch copy of the deck that `signoff sim` had written, with the window widened to 0.80 V and 400 uA and nothing else changed, was run by ngspice at tt:
 
@@ -66,6 +68,8 @@ The supply current read 0.887 mA in all three. The settling time moves by more t
 The loop bench holds two copies of the OTA and the CMFB, so on the sign-off's extraction it simulates about 4600 devices of the two cells.
 
 The offset bench also stops on both netlists. `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` failed in its post script on both samples, because the settling of the bus before the pixel step left 29 uV rms against the fitted exponential (limit 10 uV). With `--schematic` the same run left 10.8 uV and failed the same way. The two samples took 31.3 s on the own extraction and 25.5 s on the schematic.
+
+The note on CI time puts a whole run of the models configuration on the schematic at about 67 min of CPU time. The own extraction took 0.9 to 2.0 times the schematic's time in the runs above, so we expect a whole run on it to stay under 20 min of wall time on 8 cores. The sign-off's extraction took 10 to 14 times the schematic's time in the same runs.
 
 ## Extraction against the schematic
 
