@@ -200,6 +200,8 @@ while {$left > 0} {
     incr left -$n
     incr row
 }
+# The companions start 1.5 um further out, so their strap's inner drop lands on
+# the tap strip clear of the trunk vias.
 set top [buses {vss vca/vcb} [pad_top $yb $w_co]]
 set xsh [expr {max($xsh, [shifter_row co $w_co $l_co $n_co vca $yb 1 [expr {$gap / 2.0 + 1.5}]])}]
 set yb $top
