@@ -23,29 +23,19 @@ voutn outn 0 0.275
 set num_threads=1
 
 * MIRROR B AT 0.275 V
-* The post script reads VD, VD2 and the ratio at both points from the raw files, takes
-* the worse of the two, and bounds the well bias of every PMOS from the node voltages.
+* giecol.dcop writes the current of every finger of M1B and M2B and the VDSAT of one
+* finger of each role in place of the probe comment, after it has found the fingers by
+* their nets in the netlist of the run. Node voltages and well biases come from the raw
+* files.
 op
-let mirror_ratio = @n.xo.xm2b1.nsg13_lv_nmos[ids]/@n.xo.xm1b1.nsg13_lv_nmos[ids]
-let m1_margin_mv = 1000*(v(xo.vdb) - @n.xo.xm1b1.nsg13_lv_nmos[vdss])
-let m2_margin_mv = 1000*(v(xo.vd2b) - @n.xo.xm2b1.nsg13_lv_nmos[vdss])
-let m4_margin_mv = 1000*(v(outn) - v(xo.vd2b) - @n.xo.xm4b.nsg13_lv_nmos[vdss])
-let tail_margin_mv = 1000*(v(vdd) - v(xo.vsp) - @n.xo.xmt.nsg13_lv_pmos[vdss])
-let source_margin_mv = 1000*(v(vdd) - v(xo.vsa) - @n.xo.xmoa1.nsg13_lv_pmos[vdss])
-let cascode_margin_mv = 1000*(v(xo.vsa) - v(outp) - @n.xo.xmca.nsg13_lv_pmos[vdss])
-echo "m1_margin_mv = $&m1_margin_mv"
-echo "m2_margin_mv = $&m2_margin_mv"
-echo "m4_margin_mv = $&m4_margin_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
-echo "source_margin_mv = $&source_margin_mv"
-echo "cascode_margin_mv = $&cascode_margin_mv"
+* DEVICE PROBES
 write dcop_low.raw all
 
 * MIRROR B AT 0.525 V
 alter voutp dc=0.275
 alter voutn dc=0.525
 op
-let mirror_ratio = @n.xo.xm2b1.nsg13_lv_nmos[ids]/@n.xo.xm1b1.nsg13_lv_nmos[ids]
+* DEVICE PROBES
 write dcop_high.raw all
 .endc
 .end

@@ -14,7 +14,7 @@
 
 * NORMAL MODE
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
-xota vdd 0 cinp cinn outp_o outn_o vbp vbc vcmfb giecol_ota
+xota vdd_ota 0 cinp cinn outp_o outn_o vbp vbc vcmfb giecol_ota
 xcmfb vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 + input_on input_on_b short short_b giecol_fbnet
@@ -35,7 +35,7 @@ vswingn bleedn outp dc 0
 
 * INPUT-SHORT MODE
 xbias_s vdd 0 ibias_s vbp_s vbc_s vbp_rep_s vd_rep_s giecol_bias
-xota_s vdd 0 cinp_s cinn_s outp_o_s outn_o_s vbp_s vbc_s vcmfb_s giecol_ota
+xota_s vdd_ota_s 0 cinp_s cinn_s outp_o_s outn_o_s vbp_s vbc_s vcmfb_s giecol_ota
 xcmfb_s vdd 0 outp_s outn_s vcm_s vbp_s vbc_s vcmfb_s giecol_cmfb
 xfbnet_s vdd 0 inp_s inn_s cinp_s cinn_s outp_s outn_s vcm_s reset_s reset_b_s pedestal_s pedestal_b_s
 + input_on_s input_on_b_s short_s short_b_s giecol_fbnet
@@ -56,6 +56,8 @@ vswingn_s bleedn_s outp_s dc 0
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
 vdd vdd 0 {vdd}
+vidd_ota vdd vdd_ota 0
+vidd_ota_s vdd vdd_ota_s 0
 vvcm vcmsrc 0 0.4
 rvcm vcmsrc vcm 100
 rvcm_s vcmsrc vcm_s 100
@@ -88,13 +90,20 @@ define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 define outside(x, low, high) (x lt low) + (x gt high)
 
 * OPERATING POINT WINDOWS
-* The design reads vdd - vcmfb of 0.34 to 0.48 V and a tail of 148 to 192 uA over the five
-* corners, at every point of the swing. The windows add about 90 mV and 25 % to that, so
-* a railed CMFB or a starved tail stops the bench. A new OTA sizing needs new windows.
-set vsg_cmfb_min = 0.25
-set vsg_cmfb_max = 0.57
-set tail_min = 110e-6
-set tail_max = 240e-6
+* The OTA's own supply current (vidd_ota) holds its tail, both output sources and the four
+* shifter and companion biases. While the CMFB holds the outputs, each source carries half
+* the tail, so the current is about twice the tail. The design reads vdd - vcmfb of 0.655
+* to 0.774 V and 0.618 to 0.785 mA over the five corners, at every point of the swing. The
+* windows add about 90 mV and 25 % to that, so a railed CMFB or a starved tail stops the
+* bench. A new OTA sizing needs new windows.
+set vsg_cmfb_min = 0.56
+set vsg_cmfb_max = 0.87
+set idd_ota_min = 0.46e-3
+set idd_ota_max = 0.98e-3
+
+* Node voltages are read at the first point of a short transient, which is the operating
+* point. The supply current is its mean over the last 10 ns, because branch currents in
+* the op plot after optran are wrong (1.81 mA against 0.62 mA at ss_cold).
 
 * AMPLIFY PHASE: BALANCED, LOW END, HIGH END
 * Each point moves the bleed offsets by half the differential output, so outp - outn
@@ -109,28 +118,30 @@ foreach half 0 -0.125 0.125
   alter vswingn dc=$minus
   alter vswingp_s dc=$half
   alter vswingn_s dc=$minus
-  op
-  let vs = v(vdd)
+  tran 0.1n 20n
+  let vs = v(vdd)[0]
   set vsup = "$&vs"
   let target = 2*$half
-  let cm = (v(outp) + v(outn))/2
-  let dm = v(outp) - v(outn)
-  let vsg_cmfb = v(vdd) - v(vcmfb)
-  let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
-  let cm_s = (v(outp_s) + v(outn_s))/2
-  let dm_s = v(outp_s) - v(outn_s)
-  let vsg_cmfb_s = v(vdd) - v(vcmfb_s)
-  let tail_s = @n.xota_s.xmt.nsg13_lv_pmos[ids]
+  let cm = (v(outp)[0] + v(outn)[0])/2
+  let dm = v(outp)[0] - v(outn)[0]
+  let vsg_cmfb = v(vdd)[0] - v(vcmfb)[0]
+  let idd_ota = 0
+  meas tran idd_ota avg i(vidd_ota) from=10n to=20n
+  let cm_s = (v(outp_s)[0] + v(outn_s)[0])/2
+  let dm_s = v(outp_s)[0] - v(outn_s)[0]
+  let vsg_cmfb_s = v(vdd)[0] - v(vcmfb_s)[0]
+  let idd_ota_s = 0
+  meas tran idd_ota_s avg i(vidd_ota_s) from=10n to=20n
   let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm - target) gt 0.01)
-  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
+  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota, $idd_ota_min, $idd_ota_max)
   let bad = bad + (abs(cm_s - 0.4) gt 0.02) + (abs(dm_s - target) gt 0.01)
-  let bad = bad + outside(vsg_cmfb_s, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail_s), $tail_min, $tail_max)
-  let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
-  let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
-  let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
-  let bad = bad + railbad(v(short_s), vs) + railbad(v(short_b_s), vs) + railbad(v(input_on_s), vs) + railbad(v(bus_out_s), vs)
-  let bad = bad + (v(input_on) lt 0.5*vs) + (v(short_s) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
-  echo "operating point at $&target V: common mode $&cm and $&cm_s V, differential $&dm and $&dm_s V, vdd - vcmfb $&vsg_cmfb and $&vsg_cmfb_s V, tail $&tail and $&tail_s A, $&bad faults"
+  let bad = bad + outside(vsg_cmfb_s, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota_s, $idd_ota_min, $idd_ota_max)
+  let bad = bad + railbad(v(reset)[0], vs) + railbad(v(reset_b)[0], vs) + railbad(v(pedestal)[0], vs) + railbad(v(pedestal_b)[0], vs)
+  let bad = bad + railbad(v(input_on)[0], vs) + railbad(v(input_on_b)[0], vs) + railbad(v(short)[0], vs) + railbad(v(short_b)[0], vs)
+  let bad = bad + railbad(v(bus_out)[0], vs) + railbad(v(bus_out_b)[0], vs) + railbad(v(bus_bias)[0], vs) + railbad(v(bus_bias_b)[0], vs)
+  let bad = bad + railbad(v(short_s)[0], vs) + railbad(v(short_b_s)[0], vs) + railbad(v(input_on_s)[0], vs) + railbad(v(bus_out_s)[0], vs)
+  let bad = bad + (v(input_on)[0] lt 0.5*vs) + (v(short_s)[0] lt 0.5*vs) + (v(pedestal)[0] lt 0.5*vs)
+  echo "operating point at $&target V: common mode $&cm and $&cm_s V, differential $&dm and $&dm_s V, vdd - vcmfb $&vsg_cmfb and $&vsg_cmfb_s V, OTA supply $&idd_ota and $&idd_ota_s A, $&bad faults"
   if bad gt 0
     echo "operating point check failed, no loop gain written"
     quit 1
@@ -204,15 +215,16 @@ end
 alter vswingp dc=0
 alter vswingn dc=0
 alter vrst dc=$vsup
-op
-let cm = (v(outp) + v(outn))/2
-let dm = v(outp) - v(outn)
-let vsg_cmfb = v(vdd) - v(vcmfb)
-let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+tran 0.1n 20n
+let cm = (v(outp)[0] + v(outn)[0])/2
+let dm = v(outp)[0] - v(outn)[0]
+let vsg_cmfb = v(vdd)[0] - v(vcmfb)[0]
+let idd_ota = 0
+meas tran idd_ota avg i(vidd_ota) from=10n to=20n
 let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm) gt 0.01)
-let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
-let bad = bad + (v(reset) lt 0.95*$vsup) + (v(pedestal) gt 0.05*$vsup)
-echo "reset-phase operating point: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, tail $&tail A, $&bad faults"
+let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota, $idd_ota_min, $idd_ota_max)
+let bad = bad + (v(reset)[0] lt 0.95*$vsup) + (v(pedestal)[0] gt 0.05*$vsup)
+echo "reset-phase operating point: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, OTA supply $&idd_ota A, $&bad faults"
 if bad gt 0
   echo "reset-phase operating point check failed, no loop gain written"
   quit 1

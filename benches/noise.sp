@@ -11,7 +11,7 @@
 
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
-xota vdd 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
+xota vdd_ota 0 cinp cinn outp outn vbp vbc vcmfb giecol_ota
 xcmfb vdd 0 outp outn vcm vbp vbc vcmfb giecol_cmfb
 xfbnet vdd 0 inp inn cinp cinn outp outn vcm reset reset_b pedestal pedestal_b
 + input_on input_on_b short short_b giecol_fbnet
@@ -28,6 +28,7 @@ vswingn bleedn outp dc 0
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
 vdd vdd 0 {vdd}
+vidd_ota vdd vdd_ota 0
 vvcm vcmsrc 0 0.4
 rvcm vcmsrc vcm 100
 iib ibias 0 10u
@@ -51,13 +52,20 @@ define railbad(x, s) (x gt 0.05*s) * (x lt 0.95*s)
 define outside(x, low, high) (x lt low) + (x gt high)
 
 * OPERATING POINT WINDOWS
-* The design reads vdd - vcmfb of 0.34 to 0.48 V and a tail of 148 to 192 uA over the five
-* corners, at every point of the swing. The windows add about 90 mV and 25 % to that, so
-* a railed CMFB or a starved tail stops the bench. A new OTA sizing needs new windows.
-set vsg_cmfb_min = 0.25
-set vsg_cmfb_max = 0.57
-set tail_min = 110e-6
-set tail_max = 240e-6
+* The OTA's own supply current (vidd_ota) holds its tail, both output sources and the four
+* shifter and companion biases. While the CMFB holds the outputs, each source carries half
+* the tail, so the current is about twice the tail. The design reads vdd - vcmfb of 0.655
+* to 0.774 V and 0.618 to 0.785 mA over the five corners, at every point of the swing. The
+* windows add about 90 mV and 25 % to that, so a railed CMFB or a starved tail stops the
+* bench. A new OTA sizing needs new windows.
+set vsg_cmfb_min = 0.56
+set vsg_cmfb_max = 0.87
+set idd_ota_min = 0.46e-3
+set idd_ota_max = 0.98e-3
+
+* Node voltages are read at the first point of a short transient, which is the operating
+* point. The supply current is its mean over the last 10 ns, because branch currents in
+* the op plot after optran are wrong (1.81 mA against 0.62 mA at ss_cold).
 
 * BALANCED, LOW END, HIGH END
 * Each point moves the bleed offsets by half the differential output, so outp - outn
@@ -70,20 +78,21 @@ foreach half 0 -0.125 0.125
   set minus = "$&minus"
   alter vswingp dc=$half
   alter vswingn dc=$minus
-  op
-  let vs = v(vdd)
+  tran 0.1n 20n
+  let vs = v(vdd)[0]
   let target = 2*$half
-  let cm = (v(outp) + v(outn))/2
-  let dm = v(outp) - v(outn)
-  let vsg_cmfb = v(vdd) - v(vcmfb)
-  let tail = @n.xota.xmt.nsg13_lv_pmos[ids]
+  let cm = (v(outp)[0] + v(outn)[0])/2
+  let dm = v(outp)[0] - v(outn)[0]
+  let vsg_cmfb = v(vdd)[0] - v(vcmfb)[0]
+  let idd_ota = 0
+  meas tran idd_ota avg i(vidd_ota) from=10n to=20n
   let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm - target) gt 0.01)
-  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(abs(tail), $tail_min, $tail_max)
-  let bad = bad + railbad(v(reset), vs) + railbad(v(reset_b), vs) + railbad(v(pedestal), vs) + railbad(v(pedestal_b), vs)
-  let bad = bad + railbad(v(input_on), vs) + railbad(v(input_on_b), vs) + railbad(v(short), vs) + railbad(v(short_b), vs)
-  let bad = bad + railbad(v(bus_out), vs) + railbad(v(bus_out_b), vs) + railbad(v(bus_bias), vs) + railbad(v(bus_bias_b), vs)
-  let bad = bad + (v(input_on) lt 0.5*vs) + (v(pedestal) lt 0.5*vs)
-  echo "operating point at $&target V: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, tail $&tail A, $&bad faults"
+  let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota, $idd_ota_min, $idd_ota_max)
+  let bad = bad + railbad(v(reset)[0], vs) + railbad(v(reset_b)[0], vs) + railbad(v(pedestal)[0], vs) + railbad(v(pedestal_b)[0], vs)
+  let bad = bad + railbad(v(input_on)[0], vs) + railbad(v(input_on_b)[0], vs) + railbad(v(short)[0], vs) + railbad(v(short_b)[0], vs)
+  let bad = bad + railbad(v(bus_out)[0], vs) + railbad(v(bus_out_b)[0], vs) + railbad(v(bus_bias)[0], vs) + railbad(v(bus_bias_b)[0], vs)
+  let bad = bad + (v(input_on)[0] lt 0.5*vs) + (v(pedestal)[0] lt 0.5*vs)
+  echo "operating point at $&target V: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, OTA supply $&idd_ota A, $&bad faults"
   if bad gt 0
     echo "operating point check failed, no noise written"
     quit 1

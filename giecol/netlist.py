@@ -141,3 +141,32 @@ def read_netlist(deck, *libraries):
             raise NetlistError(f"cannot read netlist {path}: {error}") from None
         cells.update(read_subcircuits(text))
     return flatten(top_instances(Path(deck).read_text()), cells)
+
+
+def role_fingers(leaves, model, drain, source, gate):
+    """Fingers of one device role, as (name, reversed), found by model and terminal nets.
+
+    A finger belongs to the role when its gate is on gate and its channel runs between drain
+    and source in either order. reversed is true where the netlist has drain and source
+    swapped, as layout extraction often does.
+    """
+    fingers = []
+    for name, cell, nets in leaves:
+        if cell != model:
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"{name}: a {cell} needs four nets, has {len(nets)}")
+        if nets[1] != gate:
+            continue
+        if (nets[0], nets[2]) == (drain, source):
+            fingers.append((name, False))
+        elif (nets[0], nets[2]) == (source, drain):
+            fingers.append((name, True))
+    if not fingers:
+        raise NetlistError(f"no {model} with its gate on {gate} between {drain} and {source}")
+    return fingers
+
+
+def device_probe(name, cell, parameter):
+    """ngspice vector of a kit MOS parameter, such as @n.xo.xm1.nsg13_lv_nmos[ids]."""
+    return f"@n.{name}.n{cell}[{parameter}]"

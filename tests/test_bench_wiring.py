@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = {"giecol_bias", "giecol_ota", "giecol_cmfb", "giecol_fbnet", "giecol_mux", "giecol_ctrl"}
 PROBE_PREFIX = "vprobe"
+AMMETER_PREFIX = "vidd_"  # zero-volt source in a block's supply line
 
 
 def logical_lines(path):
@@ -40,11 +41,15 @@ def instances(lines, suffix=""):
 
 
 def probe_joins(lines):
-    """Nets joined by a zero-volt Tian probe count as one net."""
+    """Nets joined by a zero-volt Tian probe or supply ammeter count as one net."""
     joins = {}
     for line in lines:
         words = line.split()
-        if words[0].lower().startswith(PROBE_PREFIX):
+        name = words[0].lower()
+        if name.startswith(PROBE_PREFIX):
+            joins[words[2]] = words[1]
+        elif name.startswith(AMMETER_PREFIX):
+            assert words[3:] == ["0"], f"{words[0]} is not a plain zero-volt ammeter"
             joins[words[2]] = words[1]
     return joins
 
@@ -148,3 +153,17 @@ def test_a_bleed_to_the_wrong_output_is_caught(tmp_path):
     deck = tmp_path / "noise.sp"
     deck.write_text(swapped)
     assert bleed_paths(logical_lines(deck), "") != {"cinp": "outn", "cinn": "outp"}
+
+
+AMMETERS = [("loop.sp", "vidd_ota", "xota"), ("loop.sp", "vidd_ota_s", "xota_s"),
+            ("noise.sp", "vidd_ota", "xota"), ("psrr.sp", "vidd_ota", "xota")]
+
+
+@pytest.mark.parametrize("deck,ammeter,block", AMMETERS)
+def test_ota_supply_ammeter_feeds_the_ota_alone(deck, ammeter, block):
+    lines = logical_lines(ROOT / "benches" / deck)
+    source = next(line.split() for line in lines if line.split()[0].lower() == ammeter)
+    assert source[1] == "vdd" and source[3:] == ["0"]
+    users = [line.split()[0].lower() for line in lines
+             if source[2] in line.split()[1:] and not line.startswith(".")]
+    assert users == [block, ammeter] or users == [ammeter, block]

@@ -168,55 +168,6 @@ def test_mirror_reports_the_worse_side(tmp_path, q_a, q_b):
     assert values["f_local_mhz"] == pytest.approx(40, rel=0.02)
 
 
-# DCOP
-DCOP_CELLS = """.subckt core vdd vss out
-XM3B vss vdb vgb vdb sg13_lv_pmos w=2u l=0.5u ng=1
-XMT vsp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XM1B1 vdb vgb vss vss sg13_lv_nmos w=2u l=1u ng=1
-.ends core
-"""
-
-
-def dcop_folder(folder, low, high):
-    """Two op plots; each of low and high is (VD, VD2, ratio, VG)."""
-    (folder / "run.sp").write_text("dcop test deck\nxo vdd 0 outn core\n.end\n")
-    (folder / "cells.spice").write_text(DCOP_CELLS)
-    for point, (vd, vd2, ratio, vg) in (("low", low), ("high", high)):
-        vectors = [("v(vdd)", "voltage", [1.2]), ("v(xo.vdb)", "voltage", [vd]), ("v(xo.vd2b)", "voltage", [vd2]),
-                   ("v(xo.vgb)", "voltage", [vg]), ("v(xo.vsp)", "voltage", [0.9]), ("v(xo.vbp)", "voltage", [0.6]),
-                   ("v(outn)", "voltage", [0.275]), ("mirror_ratio", "notype", [ratio])]
-        write_raw(folder / f"dcop_{point}.raw", [("Operating Point", vectors)])
-    return folder
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_dcop_worse_of_both_ends(tmp_path, swap):
-    low, high = (0.100, 0.120, 1.02, 0.38), (0.105, 0.145, 0.96, 0.30)
-    if swap:
-        low, high = high, low
-    values = figures(run("benches/post_dcop.py", dcop_folder(tmp_path, low, high)))
-    assert values["mirror_ratio"] == pytest.approx(0.96)
-    assert values["vd_vd2_mv"] == pytest.approx(40.0)
-    assert values["vd_mv"] == pytest.approx(100.0)
-    assert values["well_forward_mv"] == pytest.approx(280.0)
-
-
-def test_dcop_well_on_source_reads_zero(tmp_path):
-    dcop_folder(tmp_path, (0.1, 0.1, 1.0, 0.3), (0.1, 0.1, 1.0, 0.3))
-    cells = tmp_path / "cells.spice"
-    cells.write_text(cells.read_text().replace("XM3B vss vdb vgb vdb", "XM3B vss vdb vgb vgb"))
-    values = figures(run("benches/post_dcop.py", tmp_path))
-    assert values["well_forward_mv"] == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("missing", ["dcop_high.raw", "cells.spice"])
-def test_dcop_missing_input_fails(tmp_path, missing):
-    dcop_folder(tmp_path, (0.1, 0.1, 1.0, 0.3), (0.1, 0.1, 1.0, 0.3))
-    (tmp_path / missing).unlink()
-    result = run("benches/post_dcop.py", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
 # FAILURES
 @pytest.mark.parametrize("script, name", [
     ("benches/post_row.py", "row"),

@@ -161,6 +161,15 @@ def loop_reset_plot():
 
 
 # NOISE
+def drawn_loop_plot():
+    f = np.logspace(2, 9, 71)
+    return ("AC Analysis", [
+        ("frequency", "frequency", f + 0j),
+        ("t_dm", "voltage", two_pole(f, 1e4, 1e3, 10e6)),
+        ("t_cm", "voltage", two_pole(f, 1e3, 1e4, 30e6)),
+    ])
+
+
 def short_ac_plot():
     f = np.logspace(3, 8, 11)
     return ("AC Analysis", [("frequency", "frequency", f + 0j), ("t_dm", "voltage", two_pole(f, 1e4, 1e3, 10e6))])
@@ -212,6 +221,7 @@ def main():
     for point in LOOP_POINTS:
         write_raw(HERE / f"{point}.raw", [loop_plot(point)])
     write_raw(HERE / "loop_reset.raw", [loop_reset_plot()])
+    write_raw(HERE / "loop.raw", [drawn_loop_plot()])
     write_raw(HERE / "noise.raw", [noise_plot()])
     write_raw(HERE / "noise_ascii.raw", [noise_plot()], ascii=True)
     write_raw(HERE / "noise_low_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 1.2, "high": 0.9})])
