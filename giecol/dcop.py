@@ -1,5 +1,3 @@
-"""Operating point of the OTA core at both ends of the swing, on schematic or extracted netlists."""
-
 import os
 import re
 import subprocess
@@ -74,24 +72,24 @@ def write_deck(template, header, netlist, roles):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def oriented_sum(plot_vector, role, fingers):
-    """Channel current of a role, summed over its fingers with swapped ones turned round."""
-    total = 0.0
-    for index, (_, reversed_) in enumerate(fingers):
-        current = plot_vector(f"{role}_ids_{index}")
-        total += -current if reversed_ else current
-    return total
+def channel_current(plot_vector, role, fingers):
+    """Channel current of a role, summed over its fingers.
+
+    Magnitudes are summed because the kit's PSP gives a finger with drain and source swapped
+    the same positive ids as an upright one, and the fingers of a role are in parallel.
+    """
+    return sum(abs(plot_vector(f"{role}_ids_{index}")) for index in range(len(fingers)))
 
 
 def point_figures(voltage, value, roles):
     """VD, VD2, mirror ratio and every margin of one operating point."""
-    m1 = oriented_sum(value, "m1b", roles["m1b"])
+    m1 = channel_current(value, "m1b", roles["m1b"])
     if m1 == 0:
         raise MeasureError("the diode side of mirror b carries no current")
     figures = {
         "vd": voltage("xo.vdb"),
         "vd2": voltage("xo.vd2b"),
-        "ratio": oriented_sum(value, "m2b", roles["m2b"]) / m1,
+        "ratio": channel_current(value, "m2b", roles["m2b"]) / m1,
     }
     for margin, role in MARGINS.items():
         model, drain, source, _ = ROLES[role]

@@ -132,15 +132,31 @@ def _volts(voltage, net, name):
 
 
 def read_netlist(deck, *libraries):
-    """Leaf instances of a deck whose subcircuits are in the deck or the libraries."""
+    """Leaf instances of a deck whose subcircuits are in the deck, the libraries or their includes."""
     cells = {}
     for path in (deck, *libraries):
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise NetlistError(f"cannot read netlist {path}: {error}") from None
-        cells.update(read_subcircuits(text))
+        _read_cells(Path(path), cells, set())
     return flatten(top_instances(Path(deck).read_text()), cells)
+
+
+def _read_cells(path, cells, seen):
+    """Add the subcircuits of a file and of the files it includes, nested first."""
+    if path in seen:
+        raise NetlistError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error}") from None
+    for line in logical_lines(text):
+        words = line.split(maxsplit=1)
+        if words[0].lower() in (".include", ".inc"):
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .include without a file")
+            included = Path(words[1].strip().strip("'\""))
+            _read_cells(included if included.is_absolute() else path.parent / included, cells, seen)
+    cells.update(read_subcircuits(text))
+    seen.discard(path)
 
 
 def role_fingers(leaves, model, drain, source, gate):

@@ -139,10 +139,10 @@ def run_figures(folder, low, high):
     return dcop.measure(folder, leaves(EXTRACTED), ROLES)
 
 
-def test_swapped_fingers_add_up():
-    values = {name: value for name, value in
-              [("m1b_ids_0", 1e-5), ("m1b_ids_1", -2e-5), ("m1b_ids_2", 3e-5)]}
-    assert dcop.oriented_sum(values.__getitem__, "m1b", ROLES["m1b"]) == pytest.approx(6e-5)
+@pytest.mark.parametrize("swapped_sign", [1, -1])
+def test_swapped_fingers_add_up(swapped_sign):
+    values = {"m1b_ids_0": 1e-5, "m1b_ids_1": swapped_sign * 2e-5, "m1b_ids_2": 3e-5}
+    assert dcop.channel_current(values.__getitem__, "m1b", ROLES["m1b"]) == pytest.approx(6e-5)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -207,3 +207,16 @@ def test_failed_simulation_exits_non_zero(tmp_path, body):
 def test_command_without_netlist_exits_non_zero(tmp_path):
     result = command(tmp_path, fake_ngspice(tmp_path, "exit 0\n"), tmp_path / "absent.spice")
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_included_extraction_gives_the_same_roles(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{EXTRACTED}"\n')
+    assert dcop.find_roles(leaves(cells)) == dcop.find_roles(leaves(EXTRACTED))
+
+
+def test_missing_include_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text('* cells\n.include "absent.spice"\n')
+    with pytest.raises(NetlistError, match="absent.spice"):
+        leaves(cells)
