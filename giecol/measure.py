@@ -366,9 +366,10 @@ def plateau_gain(f, T, tolerance_db=0.5):
 def move_against_settling(t, y, t_step, fit_window=100e-9, final_window=20e-9, max_rms=1e-5):
     """Move of y at t_step, read in the final window against its settling before the step.
 
-    y is fitted with a + b exp(-t/tau) over fit_window before t_step and the fit is carried
-    to the final window, so a waveform still settling from an earlier edge reads zero when
-    the step leaves it alone.
+    y is fitted with a + b exp(-t/tau) over fit_window before t_step, or where that misses by
+    more than max_rms with a second exponential added whose time constants both lie within
+    fit_window, and the fit is carried to the final window. A waveform still settling from
+    an earlier edge therefore reads zero when the step leaves it alone.
     """
     from scipy.optimize import curve_fit
 
@@ -379,18 +380,31 @@ def move_against_settling(t, y, t_step, fit_window=100e-9, final_window=20e-9, m
     grid = np.linspace(start, t_step, 201)
     samples = np.interp(grid, t, y)
 
-    def settling(x, level, amplitude, tau):
+    def one(x, level, amplitude, tau):
         return level + amplitude * np.exp(-(x - start) / tau)
 
-    guess = (samples[-1], samples[0] - samples[-1], fit_window / 3)
-    try:
-        with np.errstate(over="ignore", invalid="ignore"):
-            params, _ = curve_fit(settling, grid, samples, p0=guess, maxfev=5000)
-    except (RuntimeError, ValueError) as error:
-        raise MeasureError(f"settling before the step does not fit an exponential: {error}") from None
-    rms = float(np.sqrt(np.mean((settling(grid, *params) - samples) ** 2)))
-    if not np.all(np.isfinite(params)) or params[2] <= 0 or rms > max_rms:
-        raise MeasureError(f"settling before the step does not fit an exponential ({rms:.3g} rms)")
+    def two(x, level, amplitude, tau, second, tau_second):
+        return one(x, level, amplitude, tau) + second * np.exp(-(x - start) / tau_second)
+
+    def fit(model, guess):
+        try:
+            with np.errstate(over="ignore", invalid="ignore"):
+                params, _ = curve_fit(model, grid, samples, p0=guess, maxfev=20000)
+        except (RuntimeError, ValueError):
+            return None, math.inf
+        if not np.all(np.isfinite(params)):
+            return None, math.inf
+        return params, float(np.sqrt(np.mean((model(grid, *params) - samples) ** 2)))
+
+    params, rms = fit(one, (samples[-1], samples[0] - samples[-1], fit_window / 3))
+    settling = one
+    if params is None or params[2] <= 0 or rms > max_rms:
+        base = params if params is not None and params[2] > 0 else (samples[-1], samples[0] - samples[-1], fit_window / 3)
+        second, second_rms = fit(two, (base[0], base[1], base[2], -0.1 * base[1], base[2] / 2))
+        if second is not None and 0 < second[2] <= fit_window and 0 < second[4] <= fit_window:
+            params, rms, settling = second, second_rms, two
+    if params is None or rms > max_rms or (settling is one and params[2] <= 0):
+        raise MeasureError(f"settling before the step does not fit one or two exponentials ({rms:.3g} rms)")
 
     final = np.linspace(t[-1] - final_window, t[-1], 51)
     return float(np.mean(np.interp(final, t, y)) - np.mean(settling(final, *params)))

@@ -21,7 +21,7 @@ dcop still prints the VDSAT margins of M1, M2, M4, the tail, the output sources 
 
 ## How the figures are made
 
-dcop holds the summing nodes at 0.4 V and solves the operating point twice, with mirror b's output (outn) at 0.275 V and then at 0.525 V. The post script reads VD, VD2 and the ratio of mirror b from both raw files. For the wells it flattens the run's own netlist (the deck and the cells that signoff hands it), finds every sg13_lv_pmos, and takes max(V(drain), V(source)) - V(well) from the node voltages. A device with its well on its source therefore reads zero from its node voltages and is not skipped by name. The post script also names the device with the largest bias in its log.
+dcop holds the summing nodes at 0.4 V and solves the operating point twice, with mirror b's output (outn) at 0.275 V and then at 0.525 V. It reads VD, VD2 and the ratio of mirror b from both raw files. For the wells it flattens the run's own netlist (the deck and the cells that signoff hands it), finds every sg13_lv_pmos, and takes max(V(drain), V(source)) - V(well) from the node voltages. A device with its well on its source therefore reads zero from its node voltages and is not skipped by name. The device with the largest bias is named in the bench's log. Since the OTA can be simulated as its extraction, dcop finds M1B, M2B and the other devices it reads by their nets (see the note on benches on the extracted core).
 
 The loop gain at the swing ends is Tian's loop gain read on its plateau, far below the OTA's dominant pole (about 200 kHz) and above the low-frequency corner of the feedback. That corner is not only the bleed's (below 1 Hz). At ff_hot T still leads by 34 degrees at 100 Hz and reads about 1.7 dB below its plateau, which puts the corner near 70 Hz. Leakage of the off switches and junctions on the summing nodes is the likely path; it was not traced further. The post script therefore reads |T| where its phase falls through zero, and stops if |T| moves by more than 0.5 dB over the decade around that point.
 
