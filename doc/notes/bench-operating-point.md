@@ -66,30 +66,31 @@ The amplify phase starts at the dark level, with outp - outn at -0.25 V and one 
 
 The loop bench's two copies now have their own vcm resistors, so they share only ideal sources, and both are driven in the same differential analysis. A test checks that sharing and that every bleed returns to the opposite output through its offset source.
 
-On the present design the swing ends change little except the loop gain (see the note on the mirror rows) and the supply rejection:
+On the OTA redesigned for noise the swing ends change little except the loop gain (see the note on the mirror rows) and the supply rejection:
 
 | Bench and command | Corner | Balanced | Low end | High end | Reported |
 |---|---|---|---|---|---|
-| noise, `signoff sim signoff/giecol.toml noise --corner C` | tt | 27.69 | 27.70 | 27.69 | 27.70 nV/rtHz |
-| | ff_hot | 31.33 | 31.34 | 31.34 | 31.34 nV/rtHz |
-| | sf_hot | 31.21 | 31.23 | 31.22 | 31.23 nV/rtHz |
-| loop, `signoff sim signoff/giecol.toml loop --corner C`, abeta | tt | 41.60 | 41.05 | 41.05 | 41.05 dB |
-| | ff_hot | 39.69 | 36.90 | 36.90 | 36.90 dB |
-| | sf_hot | 39.86 | 36.34 | 36.35 | 36.34 dB |
-| psrr, `signoff sim -j 1 signoff/giecol.toml psrr --corner tt`, 30 samples | tt | | | | 71.9 to 83.7 dB |
+| noise, `signoff sim signoff/giecol.toml noise --corner C --schematic` | tt | 17.31 | 17.31 | 17.31 | 17.31 nV/rtHz |
+| | ff_hot | 22.46 | 22.47 | 22.47 | 22.47 nV/rtHz |
+| | sf_hot | 19.77 | 19.77 | 19.77 | 19.77 nV/rtHz |
+| loop, `signoff sim signoff/giecol.toml loop --corner C --schematic`, abeta | tt | 40.36 | 40.14 | 40.14 | 40.14 dB |
+| | ff_hot | 38.14 | 36.67 | 36.67 | 36.67 dB |
+| | sf_hot | 38.40 | 34.70 | 34.70 | 34.70 dB |
+| psrr, `signoff sim -j 1 signoff/giecol.toml psrr --corner tt --schematic`, 30 samples | tt | | | | 72.0 to 84.3 dB |
 
-The supply rejection's worst sample reads 71.9 dB, against 74.7 dB in the last full run with the balanced point alone. The loop's margins, taken as the worst of the three points, read the same as the balanced point alone did in the last full run: pm_deg 84.4 deg, reset_pm_deg 49.4 deg and cm_pm_deg 50.3 deg at ff_hot.
+The supply rejection's worst sample (20) reads 72.0 dB. Across the 30 samples the OTA's supply current ran from 0.682 to 0.750 mA, well inside its window. The loop's margins, taken as the worst of the three points, read pm_deg 90.4 deg, reset_pm_deg 77.4 deg and cm_pm_deg 54.6 deg at ff_hot, and 93.4, 91.3 and 60.6 deg at sf_hot.
 
-## A railed CMFB
+## A railed CMFB or a starved tail
 
-Two scratch copies of the noise deck tie vcmfb to a rail through a voltage source, and each was run once with `signoff sim signoff/giecol.toml BENCH --corner tt --schematic` on a scratch bench entry. Both stopped at the first operating point with ngspice exiting with code 1, before any noise analysis:
+Three scratch copies of the noise deck were each run once with `signoff sim CONFIG BENCH --corner tt --schematic`, on scratch bench entries. Two tie vcmfb to a rail through a voltage source, and the third halves the bench's bias current (5 uA), which starves the tail. All three stopped at the first operating point with ngspice exiting with code 1, before any noise analysis:
 
-| vcmfb | common mode (V) | vdd - vcmfb (V) | OTA supply (mA) | faults |
+| Case | common mode (V) | vdd - vcmfb (V) | OTA supply (mA) | faults |
 |---|---|---|---|---|
-| at vss | 0.895 | 1.20 | 0.726 | 2 (common mode, vcmfb) |
-| at vdd | 0.000 | 0.00 | 0.382 | 3 (common mode, vcmfb, supply) |
+| vcmfb at vss | 0.895 | 1.20 | 0.726 | 2 (common mode, vcmfb) |
+| vcmfb at vdd | 0.000 | 0.00 | 0.382 | 3 (common mode, vcmfb, supply) |
+| bias current halved | 0.412 | 0.574 | 0.394 | 1 (supply) |
 
-Note that vcmfb at vss leaves the supply current inside its window, because the source resistors limit the output sources' current. The common-mode and vcmfb windows stop that case. These runs are not repeated in CI, because signoff counts a bench that stops as a crash, not as a caught fault.
+Note that vcmfb at vss leaves the supply current inside its window, because the source resistors limit the output sources' current, and the common-mode and vcmfb windows stop that case. With the starved tail only the supply window fired. These runs are not repeated in CI, because signoff counts a bench that stops as a crash, not as a caught fault.
 
 ## A run without the bleed
 
