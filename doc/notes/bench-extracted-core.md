@@ -48,9 +48,24 @@ Two scratch configurations (under build/, not committed) give the OTA by a `netl
 |---|---|---|---|---|---|---|---|
 | schematic (`signoff/giecol.toml`, `--schematic`) | 37 | 140.51 | 6.461 | 1.0069 | 219.33 | 21.232 | 2.4 s |
 | schematic split into one device a finger, every second one swapped | 2108 | 140.51 | 6.461 | 1.0069 | 219.33 | 21.232 | 14.6 s |
-| the drawn OTA's extraction from the layout work in progress | 2124 | 140.51 | 6.461 | 1.0069 | 219.33 | 21.232 | 13.8 s |
+| the drawn OTA's extraction by Magic, from the layout as it stood during this change | 2120 | 140.51 | 6.461 | 1.0069 | 219.33 | 21.232 | 13.8 s |
 
 The extraction was compared with `ip/giecol_ota.sp` group by group (model, nets, L, summed W), and it differs only in shorted dummies (40 um of NMOS on vss, 16 um of PMOS on vdd and 32 um on vsp). In it 131 of the 256 M4B fingers and half of every other role have drain and source swapped.
+
+The noise bench ran once on the same scratch configuration (`signoff sim CONFIG noise --corner tt`), with the OTA's extraction and the other blocks as schematics. Its operating-point check passed at the three points of the swing with an OTA supply of 0.713 mA as on the schematic and vdd - vcmfb of 0.7281 V against 0.7283 V. It gave vn_in_nv 16.90 nV/rtHz against 17.31 on the schematic, and wrote a per-device listing of 2.3 MB a point. It took 675 s of CPU against 76 s.
+
+## CPU time of the changed benches
+
+One corner, with at most two simulations sharing the machine (`/usr/bin/time` around `signoff sim ... --schematic`):
+
+| Bench | Corner | CPU |
+|---|---|---|
+| noise | tt | 76 s |
+| loop | tt | 329 s |
+| psrr, one sample | tt | 51 s |
+| psrr, 30 samples | tt | 1644 s |
+| offset, 30 samples | tt | 302 s |
+| dcop | tt | 2.4 s, 13.8 s on the extraction |
 
 ## The drawn-loop test case
 
