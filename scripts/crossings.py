@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench at the crossings of scripts/crossings.toml and writes doc/crossings.md."""
 import argparse
-import csv
+import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,36 +22,53 @@ BENCHES = {
 }
 
 
-def table_rows(folder):
-    """Rows of one sim's spec folder: name, value, unit, limit, status."""
-    values = list(csv.DictReader((folder / "values.csv").read_text().splitlines()))
+def specification_rows():
+    """Every row of the models configuration: its description, name and whether it names its corners."""
+    rows = {}
+    for path in ("signoff/giecol.limits.toml", "signoff/giecol.toml"):
+        with open(ROOT / path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                rows[spec["about"]] = (spec["name"], "corners" in spec)
+    return rows
+
+
+def table_rows(folder, specs):
+    """Rows of one sim's spec table: name, figure, unit, limit, status, typical-only."""
     lines = [line for line in (folder / "table.md").read_text().splitlines() if line.startswith("|")]
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
-    if len(cells) != len(values):
-        raise ValueError(f"{folder}: table.md has {len(cells)} rows, values.csv {len(values)}")
-    return [(value["row"], value["value"], value["unit"], cell[1], cell[-1]) for value, cell in zip(values, cells)]
+    rows = []
+    for line in lines[2:]:
+        about, limit, worst, unit, _where, _least, _greatest, status = [cell.strip() for cell in line.strip("|").split("|")]
+        if about not in specs:
+            raise ValueError(f"{folder}: no row is described as '{about}'")
+        name, typical_only = specs[about]
+        rows.append((name, worst, unit, limit, status, typical_only))
+    return rows
 
 
 def run_bench(bench):
     """Every crossing of one bench, one after another, because a bench's sim folder is reused."""
     results = []
+    specs = specification_rows()
     folder = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec"
     for corner in CROSSINGS:
+        # A missed row also ends the sim with a non-zero code, so only a missing table means no run.
+        shutil.rmtree(folder, ignore_errors=True)
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = (run.stdout + run.stderr).strip().splitlines()
-        if run.returncode != 0:
-            results.append((corner, bench, "", "", "", "", "did not run: " + (output[-1] if output else "no output")))
-            continue
         try:
-            rows = table_rows(folder)
+            rows = table_rows(folder, specs)
         except (OSError, ValueError) as error:
-            results.append((corner, bench, "", "", "", "", f"unread: {error}"))
+            last = output[-1] if output else "no output"
+            results.append((corner, bench, "", "", "", "", f"did not run (exit {run.returncode}): {last}; {error}"))
             continue
         if not rows:
             results.append((corner, bench, "", "", "", "", "ran, no row of its own"))
-        for name, value, unit, limit, status in rows:
-            results.append((corner, bench, name, f"{float(value):.4g}", unit, limit, status))
+        for name, worst, unit, limit, status, typical_only in rows:
+            if typical_only:
+                status = "printed only, the row is judged at its named corners"
+            figure = f"{float(worst):.4g}" if worst else ""
+            results.append((corner, bench, name, figure, unit, limit, status))
     return results
 
 
@@ -73,7 +91,9 @@ def main():
         "",
         f"Each block's shortest bench at the crossings of scripts/crossings.toml, one `signoff sim` each, "
         f"run by `make crossings` on commit {commit}{' with uncommitted changes in ip/ or benches/' if dirty else ''}. "
-        "Every run is listed, misses and runs that did not finish too.",
+        "Every run is listed, misses and runs that did not finish too. The OTA and the CMFB are simulated "
+        "from the extraction of their layouts (`make layout`), the other blocks as schematics; signoff's "
+        "status words say 'on the schematic' for such a run.",
         "",
         "| Bench | Blocks |",
         "|---|---|",
@@ -85,7 +105,7 @@ def main():
         lines.append("| " + " | ".join(row) + " |")
     (ROOT / arguments.out).write_text("\n".join(lines) + "\n")
 
-    misses = [row for row in results if not row[6].startswith("met")]
+    misses = [row for row in results if not row[6].startswith(("met", "printed only"))]
     print(f"{len(results)} rows, {len(misses)} not met, written to {arguments.out}")
     for row in misses:
         print("  " + " | ".join(row))
