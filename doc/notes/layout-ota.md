@@ -64,8 +64,9 @@ The supply current read 0.887 mA in all three. The settling time moves by more t
 |---|---|---|---|
 | schematic | 277 s | 92.44 | 57.33 |
 | own extraction | 251 s | 91.70 | 53.95 |
+| sign-off's extraction | 2810 s | 91.48 | 52.87 |
 
-The loop bench holds two copies of the OTA and the CMFB, so on the sign-off's extraction it simulates about 4600 devices of the two cells.
+The loop bench holds two copies of the OTA and the CMFB, so on the sign-off's extraction it simulates about 4600 devices of the two cells. That run used the netlists that `signoff extract` writes with the `extracted` keys left out.
 
 The offset bench also stops on both netlists. `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` failed in its post script on both samples, because the settling of the bus before the pixel step left 29 uV rms against the fitted exponential (limit 10 uV). With `--schematic` the same run left 10.8 uV and failed the same way. The two samples took 31.3 s on the own extraction and 25.5 s on the schematic.
 
