@@ -14,7 +14,7 @@ signoff:
 	scripts/signoff_all.sh
 
 # TYPICAL CHARACTERISATION AND ITS TABLE
-table:
+table: layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	head -n 1 build/signoff/giecol.sim.row/spec/values.csv > build/typical_values.csv
 	for bench in $(BENCHES); do tail -n +2 build/signoff/giecol.sim.$$bench/spec/values.csv; done >> build/typical_values.csv
@@ -24,7 +24,7 @@ pending:
 	@cat signoff/pending
 
 # ONE BENCH AT ONE CORNER: make row CORNER=sf_hot
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # DRAWN CELLS

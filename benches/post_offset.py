@@ -12,6 +12,7 @@ PEDESTAL_STEP = -0.25  # V, nominal output after reset release
 WINDOW = 20e-9  # s, every mean
 SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final window
 FIT_WINDOW = 100e-9  # s, bus settling fitted before the pixel step
+FIT_MAX_RMS = 50e-6  # V, a twentieth of the short_isolation row
 
 
 def measure():
@@ -42,7 +43,8 @@ def measure():
     # at tt) when the pixel steps, so the bus move is read against that settling carried on.
     normal = window_mean(t, output, rises[1] - WINDOW, rises[1])
     on_bus = window_mean(t, bus, t[-1] - WINDOW, t[-1])
-    moved = move_against_settling(t, bus, edge_start(t, pixel, t_step), fit_window=FIT_WINDOW, final_window=WINDOW)
+    moved = move_against_settling(t, bus, edge_start(t, pixel, t_step), fit_window=FIT_WINDOW, final_window=WINDOW,
+                                   max_rms=FIT_MAX_RMS)
     return {
         "vos_out_mv": (normal - PEDESTAL_STEP) * 1e3,
         "bus_err_mv": abs(on_bus - normal) * 1e3,

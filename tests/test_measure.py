@@ -363,3 +363,11 @@ def test_move_against_settling_needs_its_windows():
         move_against_settling(t, bus, 50e-9)
     with pytest.raises(MeasureError):
         move_against_settling(t, bus, 290e-9)
+
+
+def test_settling_plus_ripple_fails_at_the_offset_bench_bound():
+    # The offset bench allows 50 uV of fit error; a 0.1 mV ripple (71 uV rms) must still stop it.
+    t, bus = two_tau_bus()
+    bus = bus + 0.1e-3 * np.sin(2 * np.pi * t / 30e-9)
+    with pytest.raises(MeasureError):
+        move_against_settling(t, bus, 200e-9, max_rms=50e-6)
