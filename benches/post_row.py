@@ -32,17 +32,23 @@ def measure():
     t_release = released[-1]
 
     # FIGURES
-    settle = settling_time(t, output, t_edge, band_frac=1e-3, final_window=100e-9)
+    # A row that never settles prints no settling time, so that row fails as unmeasured while
+    # the gain, common mode and current of the same run are still judged.
+    figures = {}
+    try:
+        figures["t_settle_ns"] = settling_time(t, output, t_edge, band_frac=1e-3, final_window=100e-9) * 1e9
+    except MeasureError as error:
+        print(f"post_row.py: no settling time: {error}", file=sys.stderr)
     gain = step_gain(t, output, source, t_edge, after=250e-9, before_end=edge_start(t, source, t_edge))
     cm_reset = common_mode_error(t, outp, outn, t_release - 10e-9, t_release)
     cm_final = common_mode_error(t, outp, outn, t[-1] - 100e-9, t[-1])
     idd = mean_current(t, supply, rst_rises[0], t[-1])
-    return {
-        "t_settle_ns": settle * 1e9,
+    figures.update({
         "gain": gain,
         "vocm_err_mv": max(cm_reset, cm_final) * 1e3,
         "idd_ma": idd * 1e3,
-    }
+    })
+    return figures
 
 if __name__ == "__main__":
     post_main(measure)

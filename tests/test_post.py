@@ -67,6 +67,21 @@ def test_row_swapped_outputs_give_negative_gain(tmp_path):
     assert values["gain"] == pytest.approx(-4.0, rel=1e-3)
 
 
+def test_row_that_never_settles_prints_no_settling_time(tmp_path):
+    plotname, vectors = row_plot(0.125)
+    names = [name for name, _, _ in vectors]
+    t = vectors[names.index("time")][2]
+    for name in ("v(outp)", "v(outn)"):
+        index = names.index(name)
+        sign = 1 if name == "v(outp)" else -1
+        vectors[index] = (name, "voltage", vectors[index][2] + sign * 0.5e-3 * np.sin(2 * np.pi * t / 70e-9))
+    write_raw(tmp_path / "row.raw", [(plotname, vectors)])
+    result = run("benches/post_row.py", tmp_path)
+    values = figures(result)
+    assert "t_settle_ns" not in values and "settling band" in result.stderr
+    assert values["gain"] == pytest.approx(4.0, rel=0.01)
+
+
 # OFFSET
 def test_offset_rows(tmp_path):
     values = figures(run("benches/post_offset.py", bench_folder(tmp_path, offset="offset.raw")))

@@ -47,47 +47,52 @@ The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top 
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one full run, `signoff run signoff/giecol.toml`, on 25 December 2026: the clean-clone CI run of the commit that gives the start-up bench's amplify-phase copy its mode-load edge, on the design with the reset-phase compensation, the cascoded CMFB diode and the stronger bias-observe replica. All blocks are simulated as schematics with estimated wire loads, because nothing is drawn yet. The run ended with every miss on the pending list.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) on 25 December 2026, on the design redesigned for noise with the core drawn. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. The run ended with every miss on the pending list.
 
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| settling | at most 250 ns | 143.4 ns | sf_hot | row | met |
-| noise at 100 kHz | at most 15 nV/rtHz | 31.3 nV/rtHz | ff_hot | noise | missed |
-| phase margin | at least 60 deg | 84.4 deg | ff_hot | loop | met |
-| output common mode | at most 20 mV | 19.2 mV | ff_hot | row | met |
-| output offset, sigma | at most 3 mV | 0.81 mV | tt, 30 samples | offset | met |
-| supply current | at most 1.0 mA | 0.548 mA | tt | row | met |
-| bus against output offset | at most 1 mV | 0.28 mV | tt, sample 29 | offset | met |
-| open-loop gain (stretch) | at least 66 dB | 55.2 dB | sf_hot | loop | missed |
-| supply rejection (stretch) | at least 50 dB | 74.7 dB | tt, sample 16 | psrr | met |
-| function at tt | gain 3.96 to 4.02 | 3.967 | tt | row | met |
-| function at every corner | gain 3.92 to 4.04 | 3.956 | ff_hot | row | met |
-| gain margin | at least 10 dB | 15.3 dB | ff_hot | loop | met |
-| reset-phase margin | at least 45 deg | 49.4 deg | ff_hot | loop | met |
-| CM loop phase margin | at least 45 deg | 50.3 deg | ff_hot | loop | met |
-| start-up | at most 10 us | 0.15 us | fs_cold | startup | met |
-| model settling | at most 15 % | | | model | not built |
-| logic bench, reset test, routing, slack | | | | logic, flow | not built |
+| Row | Limit | Figure | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| settling | at most 250 ns | 171.3 ns | fs_cold | row | extracted core | met |
+| noise at 100 kHz | at most 15 nV/rtHz | 20.5 nV/rtHz | ff_hot | noise | extracted core | missed |
+| phase margin | at least 60 deg | 89.6 deg | ff_hot | loop | extracted core | met |
+| output common mode | at most 20 mV | 19.4 mV | fs_cold | row | extracted core | met |
+| output offset, sigma | at most 3 mV | 0.56 mV | tt, 30 samples | offset | extracted core | met |
+| supply current | at most 1.0 mA | 0.887 mA | tt | row | extracted core | met |
+| bus against output offset | at most 1 mV | 0.74 mV | tt, sample 19 | offset | extracted core | met |
+| open-loop gain (stretch) | at least 66 dB | 51.9 dB | sf_hot | loop | extracted core | missed |
+| supply rejection (stretch) | at least 50 dB | 70.1 dB | tt, sample 19 | psrr | extracted core | met |
+| function at tt | gain 3.96 to 4.02 | 3.964 | tt | row | extracted core | met |
+| function at every corner | gain 3.92 to 4.04 | 3.950 | sf_hot | row | extracted core | met |
+| gain margin | at least 10 dB | 17.3 dB | ss_cold | loop | extracted core | met |
+| reset-phase margin | at least 45 deg | 76.6 deg | ff_hot | loop | extracted core | met |
+| CM loop phase margin | at least 45 deg | 50.9 deg | ff_hot | loop | extracted core | met |
+| start-up | at most 10 us | 0.28 us | fs_cold | startup | extracted core | met |
+| OTA phase margin, drawn cell | at least 60 deg | 89.5 deg | ff_hot | ota_loop | extracted OTA | met |
+| CMFB phase margin, drawn cell | at least 45 deg | 53.0 deg | ff_hot | cmfb_loop | extracted CMFB | met |
+| model settling | at most 15 % | | | model | | not built |
+| logic bench, reset test, routing, slack | | | | logic, flow | | not built |
+
+Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
 
 The project's own rows from the same run:
 
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| local shifter loop Q | at most 0.7 | 0.676 | ff_hot | mirror | met |
-| VD | 100 to 350 mV | 74.7 mV | fs_cold | dcop | missed |
-| M4 VDS - VDSAT at 0.275 V | at least 40 mV | -32.7 mV | sf_hot | dcop | missed |
-| M2 VDS - VDSAT at 0.275 V | at least 0 mV | -3.9 mV | ff_hot | dcop | missed |
-| M1 VDS - VDSAT | at least 0 mV | -48.6 mV | fs_cold | dcop | missed |
-| mirror ratio at 0.275 V | 0.97 to 1.03 | 1.142 | fs_cold | dcop | missed |
-| tail VSD - VSDSAT | at least 0 mV | 118 mV | ss_cold | dcop | met |
-| phase margin, input-short | at least 60 deg | 86.1 deg | ff_hot | loop | met |
-| bus against vbp, bias-observe | at most 20 mV | 0.84 mV | ss_cold | biasobs | met |
-| bus against VD, bias-observe | at most 30 mV | 6.2 mV | ss_cold | biasobs | met |
-| vbp kick through mode changes | at most 5 mV | 3.08 mV | fs_cold | biasobs | met |
-| reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | met |
-| summing-node leakage | at most 200 pA | 45.6 pA | ff_hot | switch | met |
+| Row | Limit | Figure | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| local shifter loop Q | at most 0.7 | 0.274 | ss_cold | mirror | extracted core | met |
+| VD | 50 to 350 mV | 77.0 mV | fs_cold | dcop | extracted core | met |
+| mirror ratio at 0.275 and 0.525 V | 0.97 to 1.03 | 1.125 | fs_cold | dcop | extracted core | missed |
+| VD against VD2 | at most 30 mV | 54.4 mV | sf_hot | dcop | extracted core | missed |
+| A beta with one output at 0.275 V | at least 40 dB | 35.2 dB | sf_hot | loop | extracted core | missed |
+| PMOS source-to-well forward bias | at most 300 mV | 297.7 mV | ss_cold | dcop | extracted core | met |
+| tail VSD - VSDSAT | at least 0 mV | 140 mV | ss_cold | dcop | extracted core | met |
+| phase margin, input-short | at least 60 deg | 83.0 deg | ff_hot | loop | extracted core | met |
+| bus move at a pixel step, input-short | at most 1 mV | 0.076 mV | tt, sample 6 | offset | extracted core | met |
+| bus against vbp, bias-observe | at most 20 mV | 0.86 mV | ss_cold | biasobs | extracted core | met |
+| bus against VD, bias-observe | at most 30 mV | 4.6 mV | ss_cold | biasobs | extracted core | met |
+| vbp kick through mode changes | at most 5 mV | 2.85 mV | ss_cold | biasobs | extracted core | met |
+| reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | schematic | met |
+| summing-node leakage | at most 80 pA | 45.7 pA | ff_hot | switch | schematic | met |
 
-The planted fault (the reset switch's gates swapped) was caught by the function row at tt.
+The planted faults are caught: the reset switch's gates swapped fails the function row at tt, and in each drawn cell a wiring slip in its layout script fails LVS. The crossings outside the five corners are in doc/crossings.md, made by `make crossings`.
 
 ## Quick start
 

@@ -20,3 +20,7 @@ The row still holds at sf_hot, its worst corner in the last full run, with 93 ns
 With the band at 0.25 mV, a leakage of 0.2 nA into a 1 pF summing node drifts the output by about 0.3 mV between the settling point and the final window, more than the band. The row `summing_node_leakage` is now 80 pA at every corner. The switch bench now reads the leakage with the outputs at 0.525 V and 0.275 V, where the reset switch holds off the 0.125 V that it sees at full scale, in place of 50 mV either way.
 
 `signoff sim signoff/giecol.toml switch --corner C` read 45.7 pA at ff_hot and 2.0 pA at tt, so the row holds. One run takes about a second.
+
+## The planted fault and a row that never settles
+
+The first clean-clone CI run on the drawn core ended SIGNOFF FAIL on its faults check: with the reset switch's gates swapped, the row bench's post script stopped at "output is still outside the settling band in the final window", so the run gave no value at all, and signoff counts a run with no value as a crash, not a catch. The post script now leaves out only the settling time when the output never settles, and still prints the gain, the common mode and the supply current. The settling row then fails as unmeasured, and the function row fails on the gain. `signoff run signoff/giecol.toml --only faults` caught the fault after the change, and a test case with a ripple on the output checks that the settling time is left out while the gain is still read.

@@ -121,3 +121,7 @@ The input-referred spectrum of attempt 3 has three parts, fitted to its values a
 The 1/f part is shot noise of gate tunnelling current into the summing nodes. A noise current i there is referred to the input as i/(2 pi f Cin), whatever the pair's gm or the noise gain, and the listing carries it as the pair's igs and igd terms, about as large as its flicker at ff_hot. A single 384u/0.25u pair instance at ff_hot, with its gate at 0.4 V, its source at 0.66 V and its drain at 0.19 V, draws 0.11 nA net, the difference of a gate-source and a gate-drain current of about 0.27 and 0.17 nA, and both make shot noise. Most of it flows at the overlap edges, so it scales with W more than with area (96 um2 at L = 0.25, 0.5 and 1 um: 0.106, 0.063 and 0.043 nA). The device study measured each device with its gate driven from a low impedance, so this term is not in its floor of 11.8 nV/rtHz for the pair alone at ff_hot.
 
 The flicker part alone is 16.3 nV/rtHz at ff_hot, above the row. Attempt 2 bought the step from 27.7 to about 15.5 at tt with pair area and twice the current, and lost it again at ff_hot to the gate current. Attempt 3 gave back 1.7 nV/rtHz at tt to hold the gain, CM and stability rows. Meeting 15 at ff_hot needs the mirrors' and sources' flicker roughly halved again (longer mirror devices, which the 0.275 V output floor and the VD window of the level-shifted mirror do not allow at this current) and the pair's gate current cut by about four, which a thin-oxide pair of this area does not give. We expect the row to stay out of reach for this topology within 1.0 mA.
+
+## On the extracted core
+
+With the OTA and the CMFB simulated from the extraction of their layouts, the noise bench reads less than on the schematic. At ff_hot, `signoff sim` of the noise bench gave 20.45 nV/rtHz on the extraction and 22.47 with `--schematic`, on the same commit. The per-device listings of those two runs put the output noise power 8 % lower on the extraction, with every group lower by 5 to 20 % (the pair's gate current terms the most), and the gain from the pixel source to the output at 100 kHz about 5 % higher. The row gain of the transient moved by only 0.05 % between the two netlists, so we have not traced the difference. The design figure quoted on the pending list is the extracted one, as the specification asks, and the schematic figure is given beside it.
