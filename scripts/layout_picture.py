@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH = 1600
+WIDTH = 1000
 
 
 def add_text_chunk(png, keyword, text):

@@ -59,7 +59,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | supply current | at most 1.0 mA | 0.887 mA | tt | row | extracted core | met |
 | bus against output offset | at most 1 mV | 0.74 mV | tt, sample 19 | offset | extracted core | met |
 | open-loop gain (stretch) | at least 66 dB | 51.9 dB | sf_hot | loop | extracted core | missed |
-| supply rejection (stretch) | at least 50 dB | 70.1 dB | tt, sample 19 | psrr | extracted core | met |
+| supply rejection (stretch) | at least 50 dB | 70.0 dB | tt, sample 19 | psrr | extracted core | met |
 | function at tt | gain 3.96 to 4.02 | 3.964 | tt | row | extracted core | met |
 | function at every corner | gain 3.92 to 4.04 | 3.950 | sf_hot | row | extracted core | met |
 | gain margin | at least 10 dB | 17.3 dB | ss_cold | loop | extracted core | met |
@@ -85,7 +85,7 @@ The project's own rows from the same run:
 | PMOS source-to-well forward bias | at most 300 mV | 297.7 mV | ss_cold | dcop | extracted core | met |
 | tail VSD - VSDSAT | at least 0 mV | 140 mV | ss_cold | dcop | extracted core | met |
 | phase margin, input-short | at least 60 deg | 83.0 deg | ff_hot | loop | extracted core | met |
-| bus move at a pixel step, input-short | at most 1 mV | 0.076 mV | tt, sample 6 | offset | extracted core | met |
+| bus move at a pixel step, input-short | at most 1 mV | 0.078 mV | tt, sample 17 | offset | extracted core | met |
 | bus against vbp, bias-observe | at most 20 mV | 0.86 mV | ss_cold | biasobs | extracted core | met |
 | bus against VD, bias-observe | at most 30 mV | 4.6 mV | ss_cold | biasobs | extracted core | met |
 | vbp kick through mode changes | at most 5 mV | 2.85 mV | ss_cold | biasobs | extracted core | met |
