@@ -97,12 +97,18 @@ def test_small_signal_deck_matches_top_level(deck, suffix):
     assert wiring_errors(ROOT / "benches" / deck, suffix) == []
 
 
-def test_a_miswired_deck_is_caught(tmp_path):
+def altered_noise_deck(tmp_path, old, new):
+    """A scratch copy of the noise deck with one text replaced, which must be found."""
     text = (ROOT / "benches" / "noise.sp").read_text()
-    swapped = text.replace("xcmfb vdd 0 outp outn vcm", "xcmfb vdd 0 outn outp vcm")
-    assert swapped != text
+    altered = text.replace(old, new)
+    assert altered != text
     deck = tmp_path / "noise.sp"
-    deck.write_text(swapped)
+    deck.write_text(altered)
+    return deck
+
+
+def test_a_miswired_deck_is_caught(tmp_path):
+    deck = altered_noise_deck(tmp_path, "xcmfb vdd 0 outp outn vcm", "xcmfb vdd 0 outn outp vcm")
     assert wiring_errors(deck, "")
 
 
@@ -147,11 +153,7 @@ def test_bleeds_return_to_the_opposite_output(deck, suffix):
 
 
 def test_a_bleed_to_the_wrong_output_is_caught(tmp_path):
-    text = (ROOT / "benches" / "noise.sp").read_text()
-    swapped = text.replace("vswingp bleedp outn", "vswingp bleedp outp")
-    assert swapped != text
-    deck = tmp_path / "noise.sp"
-    deck.write_text(swapped)
+    deck = altered_noise_deck(tmp_path, "vswingp bleedp outn", "vswingp bleedp outp")
     assert bleed_paths(logical_lines(deck), "") != {"cinp": "outn", "cinn": "outp"}
 
 
