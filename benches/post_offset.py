@@ -5,14 +5,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol import post_main, run_dir
-from giecol.measure import MeasureError, crossings, edge_start, move_against_settling, step_edge, window_mean
+from giecol.measure import MeasureError, crossings, edge_start, step_edge, window_mean
 from giecol.rawfile import read_raw
 
 PEDESTAL_STEP = -0.25  # V, nominal output after reset release
 WINDOW = 20e-9  # s, every mean
 SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final window
-FIT_WINDOW = 100e-9  # s, bus settling fitted before the pixel step
-FIT_MAX_RMS = 50e-6  # V, a twentieth of the short_isolation row
+SETTLE_BEFORE_STEP = 100e-9  # s, least time from reset release to the pixel step
 
 
 def measure():
@@ -34,17 +33,17 @@ def measure():
     # PIXEL STEP IN THE INPUT-SHORT ROW
     pixel = raw.vector("v(sp)") - raw.vector("v(sn)")
     t_step = step_edge(t, pixel)
-    if not falls[1] + FIT_WINDOW < t_step < t[-1] - SETTLE_AFTER_STEP - WINDOW:
+    if not falls[1] + SETTLE_BEFORE_STEP < t_step < t[-1] - SETTLE_AFTER_STEP - WINDOW:
         raise MeasureError(f"pixel step at {t_step:g} s is not inside the input-short amplify phase "
-                           f"with {FIT_WINDOW:g} s before it and {SETTLE_AFTER_STEP:g} s after it")
+                           f"with {SETTLE_BEFORE_STEP:g} s before it and {SETTLE_AFTER_STEP:g} s after it")
 
     # OFFSETS
-    # With the 10 pF bus on the outputs the pedestal edge is still settling (by about 2 mV
-    # at tt) when the pixel steps, so the bus move is read against that settling carried on.
+    # The bus move is the plain difference across the pixel step, so settling of the pedestal
+    # edge still left at the step is read as part of the move.
     normal = window_mean(t, output, rises[1] - WINDOW, rises[1])
     on_bus = window_mean(t, bus, t[-1] - WINDOW, t[-1])
-    moved = move_against_settling(t, bus, edge_start(t, pixel, t_step), fit_window=FIT_WINDOW, final_window=WINDOW,
-                                   max_rms=FIT_MAX_RMS)
+    step_start = edge_start(t, pixel, t_step)
+    moved = on_bus - window_mean(t, bus, step_start - WINDOW, step_start)
     return {
         "vos_out_mv": (normal - PEDESTAL_STEP) * 1e3,
         "bus_err_mv": abs(on_bus - normal) * 1e3,

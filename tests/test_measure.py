@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from giecol.measure import (MeasureError, common_mode_error, density_at, edge_start, loop_margins,
-                            mean_current, move_against_settling, plateau_gain, pole_pair, settling_time, start_time, step_edge, step_gain,
+                            mean_current, plateau_gain, pole_pair, settling_time, start_time, step_edge, step_gain,
                             worst_corner)
 
 TAU = 20e-9
@@ -294,80 +294,3 @@ def test_plateau_rejects_an_inverted_loop():
     f, T = loop_with()
     with pytest.raises(MeasureError):
         plateau_gain(f, -T)
-
-
-# MOVE AGAINST SETTLING
-def settling_bus(step=0.0, ripple=0.0):
-    t = np.arange(0, 300e-9, 0.5e-9)
-    bus = -0.2477 - 0.010 * np.exp(-t / 40e-9) + ripple * np.sin(2 * np.pi * t / 30e-9)
-    return t, bus + np.where(t >= 201e-9, step, 0.0)
-
-
-@pytest.mark.parametrize("step", [0.4e-3, -0.4e-3, 2e-3])
-def test_move_against_settling_reads_the_step(step):
-    t, bus = settling_bus(step)
-    assert move_against_settling(t, bus, 200e-9) == pytest.approx(step, abs=2e-6)
-
-
-def test_settling_alone_reads_zero():
-    t, bus = settling_bus()
-    assert abs(move_against_settling(t, bus, 200e-9)) < 1e-6
-    # a plain before-and-after difference would read the settling as a move
-    assert np.mean(bus[-40:]) - np.mean(bus[(t > 180e-9) & (t < 200e-9)]) > 50e-6
-
-
-def two_tau_bus(step=0.0):
-    """Settling with a second, faster time constant, as the bus shows after the pedestal edge."""
-    t = np.arange(0, 300e-9, 0.5e-9)
-    late = np.clip(t - 100e-9, 0, None)
-    bus = -0.2478 + 6.0e-3 * np.exp(-late / 18e-9) - 0.84e-3 * np.exp(-late / 10.6e-9)
-    return t, bus + np.where(t >= 201e-9, step, 0.0)
-
-
-@pytest.mark.parametrize("step", [0.0, 0.4e-3, -0.4e-3])
-def test_move_against_two_time_constants(step):
-    t, bus = two_tau_bus(step)
-    assert move_against_settling(t, bus, 200e-9) == pytest.approx(step, abs=2e-6)
-
-
-def test_two_time_constants_miss_a_single_exponential():
-    from scipy.optimize import curve_fit
-
-    t, bus = two_tau_bus()
-    grid = np.linspace(100e-9, 200e-9, 201)
-    samples = np.interp(grid, t, bus)
-
-    def one(x, level, amplitude, tau):
-        return level + amplitude * np.exp(-(x - 100e-9) / tau)
-
-    params, _ = curve_fit(one, grid, samples, p0=(samples[-1], samples[0] - samples[-1], 30e-9), maxfev=5000)
-    assert np.sqrt(np.mean((one(grid, *params) - samples) ** 2)) > 1e-5
-
-
-def test_settling_plus_ripple_still_fails():
-    t, bus = two_tau_bus()
-    bus = bus + 0.1e-3 * np.sin(2 * np.pi * t / 30e-9)
-    with pytest.raises(MeasureError):
-        move_against_settling(t, bus, 200e-9)
-
-
-def test_move_against_settling_rejects_a_poor_fit():
-    t, bus = settling_bus(ripple=0.1e-3)
-    with pytest.raises(MeasureError):
-        move_against_settling(t, bus, 200e-9)
-
-
-def test_move_against_settling_needs_its_windows():
-    t, bus = settling_bus()
-    with pytest.raises(MeasureError):
-        move_against_settling(t, bus, 50e-9)
-    with pytest.raises(MeasureError):
-        move_against_settling(t, bus, 290e-9)
-
-
-def test_settling_plus_ripple_fails_at_the_offset_bench_bound():
-    # The offset bench allows 50 uV of fit error; a 0.1 mV ripple (71 uV rms) must still stop it.
-    t, bus = two_tau_bus()
-    bus = bus + 0.1e-3 * np.sin(2 * np.pi * t / 30e-9)
-    with pytest.raises(MeasureError):
-        move_against_settling(t, bus, 200e-9, max_rms=50e-6)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(CASES))
 
-from make_cases import row_plot, write_raw
+from make_cases import offset_plot, row_plot, write_raw
 
 
 def run(script, folder=None, arguments=()):
@@ -88,6 +88,14 @@ def test_offset_rows(tmp_path):
     assert values["vos_out_mv"] == pytest.approx(2.0, abs=0.01)
     assert values["bus_err_mv"] == pytest.approx(0.7, abs=0.01)
     assert values["bus_step_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_offset_reads_settling_left_at_the_step(tmp_path):
+    # With a 40 ns time constant the bus is still about 0.25 mV from final at the step,
+    # and the plain difference reads that on top of the 0.4 mV move.
+    write_raw(tmp_path / "offset.raw", [offset_plot(tau=40e-9)])
+    values = figures(run("benches/post_offset.py", tmp_path))
+    assert 0.5 < values["bus_step_mv"] < 0.8
 
 
 def test_offset_without_pixel_step_fails(tmp_path):

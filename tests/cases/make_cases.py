@@ -85,9 +85,9 @@ def row_plot(input_step):
 
 
 # OFFSET
-def offset_plot(pixel_step=-0.125):
+def offset_plot(pixel_step=-0.125, tau=12e-9):
     """Normal row at -248 mV, input-short row read on the bus at -247.3 mV. The bus settles
-    from 10 mV away with a 40 ns time constant and moves by 0.4 mV at the pixel step (600 ns)
+    from 10 mV away with time constant tau and moves by 0.4 mV at the pixel step (600 ns)
     during the input-short amplify phase."""
     edges = [10e-9, 11e-9, 100e-9, 101e-9, 400e-9, 401e-9, 402e-9, 403e-9, 450e-9, 451e-9, 452e-9, 453e-9,
              600e-9, 601e-9]
@@ -97,7 +97,7 @@ def offset_plot(pixel_step=-0.125):
     output = np.where(t < 103e-9, 0.0, -0.248)
     output = np.where((t >= 403e-9) & (t < 453e-9), 0.0, output)
     output = np.where(t >= 453e-9, -0.2473, output)
-    settling = -0.2477 - 0.010 * np.exp(-np.clip(t - 453e-9, 0, None) / 40e-9)
+    settling = -0.2477 - 0.010 * np.exp(-np.clip(t - 453e-9, 0, None) / tau)
     bus = np.where(t >= 453e-9, settling, 0.0)
     bus = bus + np.where(t >= 601e-9, 0.0004 * pixel_step / -0.125, 0.0)
     pixel = ramp(t, 600e-9, 1e-9, 0.0, pixel_step)

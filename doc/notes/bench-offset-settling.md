@@ -22,4 +22,6 @@ The same 30 samples rerun (`signoff sim -j 1 signoff/giecol.toml offset --corner
 
 ## On the extracted core
 
-With the drawn OTA and CMFB simulated from their extraction, `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` stopped in both samples, because the two-exponential fit missed the bus by 10.9 uV rms against the 10 uV bound. The bound is a check on the method, not a row: the fit's error is carried into the bus move that short_isolation holds to 1 mV. The offset post script now sets it to 50 uV, a twentieth of that row. A 0.1 mV ripple on the settling still stops the script, as its test case shows.
+With the drawn OTA and CMFB simulated from their extraction, `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` stopped in both samples, because the two-exponential fit missed the bus by 10.9 uV rms against the 10 uV bound. Over the 30 samples of a clean-clone CI run on the extraction, the fit stayed within 10 uV in only 16 samples with the 100 ns window, and in 29 with a 50 ns window. For a while the bound was raised to 50 uV, which loosened the check, and that change was taken back.
+
+The fit is no longer needed. On the redesigned OTA the bus has settled by the pixel step: the plain difference of the bus over 20 ns before the step and over the last 20 ns of the row read -0.043 to +0.025 mV over those 30 samples, against the 1 mV row. The post script now reads that plain difference, with no fit and no tolerance, and the fit and its tests were removed. Settling still left at the step is read as part of the move, so a slower design shows it in the figure instead of having it fitted away. A test case with a 40 ns time constant reads about 0.25 mV of it on top of a 0.4 mV move.

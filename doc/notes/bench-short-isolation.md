@@ -10,13 +10,14 @@ The offset bench held the pixel at vcm through both rows. With the short switche
 
 The pixel steps by -125 mV differential (inp - inn) 200 ns into the input-short amplify phase, at 700 ns. With working shunt switches the step never reaches Cin and the bus stays where it was. The post script prints `bus_step_mv`, the move of the bus over the last 20 ns of the row, and the project row `short_isolation` bounds it at 1 mV in every one of the 30 mismatch samples at tt. Each mode still lasts 300 ns after its reset.
 
-With the 10 pF bus on the outputs, the loop settles the pedestal edge of the input-short row with a time constant of about 39 ns at tt, so at the pixel step the bus is still about 2 mV from its final value. A plain difference of the bus before and after the step read 1.77 to 2.54 mV over the 30 samples of the first run, on a design whose shunt switches work. The post script therefore fits a + b exp(-t/tau) to the bus over the 100 ns before the pixel edge, carries the fit to the final window, and reports the bus against it. The fit left about 1 uV rms on the runs at tt, and a fit that leaves more than 10 uV stops the post script. Because the working figure is a few microvolts, the offset bench lists `bus_step_mv` in `as_printed`.
+On the first cut the loop settled the pedestal edge of the input-short row with a time constant of about 39 ns at tt, so at the pixel step the bus was still about 2 mV from its final value, and a plain difference of the bus before and after the step read 1.77 to 2.54 mV on a design whose shunt switches work. The post script then fitted the settling before the step and read the bus against it. On the redesigned OTA the bus has settled by the step, and the post script reads the plain difference again (note on the bus settling in the offset bench). Because the working figure is a few tens of microvolts, the offset bench lists `bus_step_mv` in `as_printed`.
 
 ## Results
 
 | Design | Command | short_isolation | bus_offset_agreement |
 |---|---|---|---|
-| present design, 30 samples | `signoff sim -j 1 signoff/giecol.toml offset --corner tt` | 0.0000012 to 0.0026 mV | 0.0065 to 0.28 mV |
+| first cut, fitted settling, 30 samples | `signoff sim -j 1 signoff/giecol.toml offset --corner tt` | 0.0000012 to 0.0026 mV | 0.0065 to 0.28 mV |
+| redesigned OTA on the extracted core, plain difference, 30 samples | `signoff sim -j 8 signoff/giecol.toml offset --corner tt` | 0.0003 to 0.052 mV | 0.0035 to 0.71 mV |
 | scratch copy, short switches' gates on their off rails and input switches' gates on their on rails, 2 samples | `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` | 379 to 383 mV, missed | 379 to 382 mV, missed |
 
 The broken copy was made once outside the project, from the committed tree, with only giecol_fbnet changed. Its first line says that it is a deliberate test fault. The new row fails on it by more than two orders of magnitude.

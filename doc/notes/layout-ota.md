@@ -68,7 +68,7 @@ The supply current read 0.887 mA in all three. The settling time moves by more t
 
 The loop bench holds two copies of the OTA and the CMFB, so on the sign-off's extraction it simulates about 4600 devices of the two cells. That run used the netlists that `signoff extract` writes with the `extracted` keys left out.
 
-The offset bench also stops on both netlists. `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` failed in its post script on both samples, because the settling of the bus before the pixel step left 29 uV rms against the fitted exponential (limit 10 uV). With `--schematic` the same run left 10.8 uV and failed the same way. The two samples took 31.3 s on the own extraction and 25.5 s on the schematic.
+The offset bench also stops on both netlists. `signoff sim -j 1 signoff/giecol.toml offset --corner tt --samples 2` failed in its post script on both samples, because the settling of the bus before the pixel step left 29 uV rms against the fitted exponential (limit 10 uV). With `--schematic` the same run left 10.8 uV and failed the same way. The two samples took 31.3 s on the own extraction and 25.5 s on the schematic. The offset bench now reads the bus move as a plain difference, with no fit (note on the bus settling in the offset bench).
 
 The note on CI time puts a whole run of the models configuration on the schematic at about 67 min of CPU time. The own extraction took 0.9 to 2.0 times the schematic's time in the runs above, so we expect a whole run on it to stay under 20 min of wall time on 8 cores. The sign-off's extraction took 10 to 14 times the schematic's time in the same runs.
 
