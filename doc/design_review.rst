@@ -31,8 +31,9 @@ five corners unless a row says otherwise. Figures live in the README's results t
        the main loop above 0 dB near -180 degrees, while the first crossing still reads
        85 degrees.
      - serious
-     - 1.5 pF cap_cmim at VD, a wide shifter in weak inversion. The phase margin is the
-       smallest over every unity crossing, and a gain-margin row exists.
+     - A wide shifter in weak inversion, and 4 pF cap_cmim from VD to the mirror gate, which
+       carries the fast gate drive around the shifter (note on the shifter headroom). The
+       phase margin is the smallest over every unity crossing, and a gain-margin row exists.
      - ``mirror`` (row ``mirror_local_q``), ``loop`` (``phase_margin``, ``gain_margin``),
        ``tests/test_measure.py`` (margin over several crossings).
    * - R3
@@ -72,8 +73,8 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - serious
      - Split tails with a 24 kohm rppd between them, so 8 uA times R covers 0.125 V a
        side, and a difference term in the vcmfb diode for loop gain. The vcmfb diode is
-       cascoded as the output sources are, and 0.3 pF from each output to vcmfb holds
-       the CM loop's margin (note on the CMFB balance).
+       degenerated and cascoded as the output sources are, and 2 pF from each output to
+       vcmfb holds the CM loop's margin (note on the CMFB balance).
      - ``row`` (``output_common_mode`` at full scale, every corner), ``loop``
        (``cmfb_phase_margin``).
    * - R7
@@ -95,8 +96,9 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - A 2 uA shifter slews the mirror gate at about 1 uA/ns, and the lagging side kicks
        the output common mode.
      - moderate
-     - The shifter bias was cut to 5 uA for VD headroom. The mirror gate is slewed by
-       the shifter bias, so the row's settling time and common mode are the check.
+     - The shifter bias is about 2.5 uA for VD headroom, and the 4 pF from VD to the mirror
+       gate drives the gate's fast edges, so the shifter bias no longer slews it. The row's
+       settling time and common mode are the check.
      - ``row`` (``settling``, ``output_common_mode``). The model's slew term is not
        built yet.
    * - R10

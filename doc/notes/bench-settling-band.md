@@ -23,4 +23,4 @@ With the band at 0.25 mV, a leakage of 0.2 nA into a 1 pF summing node drifts th
 
 ## The planted fault and a row that never settles
 
-The first clean-clone CI run on the drawn core ended SIGNOFF FAIL on its faults check: with the reset switch's gates swapped, the row bench's post script stopped at "output is still outside the settling band in the final window", so the run gave no value at all, and signoff counts a run with no value as a crash, not a catch. The post script now leaves out only the settling time when the output never settles, and still prints the gain, the common mode and the supply current. The settling row then fails as unmeasured, and the function row fails on the gain. `signoff run signoff/giecol.toml --only faults` caught the fault after the change, and a test case with a ripple on the output checks that the settling time is left out while the gain is still read.
+The first clean-clone CI run on the drawn core ended SIGNOFF FAIL on its faults check: with the reset switch's gates swapped, the row bench's post script stopped at "output is still outside the settling band in the final window", so the run gave no value at all, and signoff counts a run with no value as a crash, not a catch. The post script now leaves out only the settling time when the output never settles, and still prints the gain, the common mode and the supply current. The settling row then fails as unmeasured, and the function row fails on the gain. The run before that had failed on the same check because the fault patch no longer applied once the end-of-line comment marks of giecol_fbnet had changed; the patch was written again from the present file. `signoff run signoff/giecol.toml --only faults` caught the fault after both changes, and a test case with a ripple on the output checks that the settling time is left out while the gain is still read.
