@@ -55,11 +55,11 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | noise at 100 kHz | at most 15 nV/rtHz | 20.5 nV/rtHz | ff_hot | noise | extracted core | missed |
 | phase margin | at least 60 deg | 89.6 deg | ff_hot | loop | extracted core | met |
 | output common mode | at most 20 mV | 19.4 mV | fs_cold | row | extracted core | met |
-| output offset, sigma | at most 3 mV | 0.56 mV | tt, 30 samples | offset | extracted core | met |
+| output offset, sigma | at most 3 mV | 0.53 mV | tt, 30 samples | offset | extracted core | met |
 | supply current | at most 1.0 mA | 0.887 mA | tt | row | extracted core | met |
-| bus against output offset | at most 1 mV | 0.74 mV | tt, sample 19 | offset | extracted core | met |
+| bus against output offset | at most 1 mV | 0.77 mV | tt, sample 19 | offset | extracted core | met |
 | open-loop gain (stretch) | at least 66 dB | 51.9 dB | sf_hot | loop | extracted core | missed |
-| supply rejection (stretch) | at least 50 dB | 70.0 dB | tt, sample 19 | psrr | extracted core | met |
+| supply rejection (stretch) | at least 50 dB | 69.5 dB | tt, sample 9 | psrr | extracted core | met |
 | function at tt | gain 3.96 to 4.02 | 3.964 | tt | row | extracted core | met |
 | function at every corner | gain 3.92 to 4.04 | 3.950 | sf_hot | row | extracted core | met |
 | gain margin | at least 10 dB | 17.3 dB | ss_cold | loop | extracted core | met |
@@ -71,7 +71,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | model settling | at most 15 % | | | model | | not built |
 | logic bench, reset test, routing, slack | | | | logic, flow | | not built |
 
-Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
+The mismatch figures moved by a few percent between clean-clone runs of the same design (offset sigma 0.53 to 0.56 mV, bus agreement 0.74 to 0.77 mV, supply rejection 69.5 to 70.1 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
 
 The project's own rows from the same run:
 
@@ -85,7 +85,7 @@ The project's own rows from the same run:
 | PMOS source-to-well forward bias | at most 300 mV | 297.7 mV | ss_cold | dcop | extracted core | met |
 | tail VSD - VSDSAT | at least 0 mV | 140 mV | ss_cold | dcop | extracted core | met |
 | phase margin, input-short | at least 60 deg | 83.0 deg | ff_hot | loop | extracted core | met |
-| bus move at a pixel step, input-short | at most 1 mV | 0.078 mV | tt, sample 17 | offset | extracted core | met |
+| bus move at a pixel step, input-short | at most 1 mV | 0.048 mV | tt, sample 18 | offset | extracted core | met |
 | bus against vbp, bias-observe | at most 20 mV | 0.86 mV | ss_cold | biasobs | extracted core | met |
 | bus against VD, bias-observe | at most 30 mV | 4.6 mV | ss_cold | biasobs | extracted core | met |
 | vbp kick through mode changes | at most 5 mV | 2.85 mV | ss_cold | biasobs | extracted core | met |
