@@ -47,7 +47,7 @@ The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top 
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) on 25 December 2026, on the design redesigned for noise with the core drawn. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. The run ended with every miss on the pending list.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of commit 0530df6 on 25 December 2026, on the design redesigned for noise with the core drawn. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. The run ended with every miss on the pending list.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | model settling | at most 15 % | | | model | | not built |
 | logic bench, reset test, routing, slack | | | | logic, flow | | not built |
 
-The mismatch figures moved by a few percent between clean-clone runs of the same design (offset sigma 0.53 to 0.56 mV, bus agreement 0.74 to 0.77 mV, supply rejection 69.5 to 70.1 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
+The mismatch figures moved by a few percent between clean-clone runs of the same design (over four runs, offset sigma 0.50 to 0.56 mV, bus agreement 0.73 to 0.77 mV, supply rejection 69.5 to 70.1 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
 
 The project's own rows from the same run:
 
