@@ -1,6 +1,6 @@
 CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
-BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
+BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch logic
 
 .PHONY: test pytest signoff table pending layout rules pictures crossings $(BENCHES)
 
@@ -24,8 +24,11 @@ pending:
 	@cat signoff/pending
 
 # ONE BENCH AT ONE CORNER: make row CORNER=sf_hot
-$(BENCHES): layout
+$(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The logic bench simulates no drawn cell
+$(filter-out logic,$(BENCHES)): layout
 
 # DRAWN CELLS
 # Magic writes the GDS, then the rppd cells get the EXTBlock layer that Magic leaves out.

@@ -43,7 +43,7 @@ The core (giecol_ota and giecol_cmfb) is drawn in Magic from the kit's device ge
 | 1 0 | bias-observe | pixel | vbp_rep, vd_rep |
 | 1 1 | normal | pixel | released |
 
-The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top level `ip/giecol.sp` only wires them. The control block is transistors too, built from the kit's standard cells. The benches are plain ngspice decks under `benches/`, and the measurement code that reads their raw files is the Python package `giecol/`, with its tests under `tests/`. Design failures met so far, with their causes and fixes, are notes under `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
+The blocks are one SPICE subcircuit each under `ip/`, hand-written, and the top level `ip/giecol.sp` only wires them. The control block is transistors too, built from the kit's standard cells. The benches are plain ngspice decks under `benches/`, and the measurement code that reads their raw files is the Python package `giecol/`, with its tests under `tests/`. The control block's SystemVerilog (`rtl/giecol_ctrl.sv`) has a self-checking testbench and a reset test under `tb/`, which the command bench `logic` (`python3 -m giecol.logic`) runs in Icarus on the kit's cell models. Design failures met so far, with their causes and fixes, are notes under `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
 
 ## Results
 
@@ -104,4 +104,4 @@ The planted faults are caught: the reset switch's gates swapped fails the functi
 
 `make row CORNER=sf_hot` (and likewise for every bench) runs one bench at one corner.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, pytest and KLayout's Python module (`klayout`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, pytest and KLayout's Python module (`klayout`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
