@@ -36,7 +36,7 @@ class Parameters:
     a0: float  # open-loop gain
     c_par: float  # F, summing-node parasitic a side
     ugf: float  # Hz, unity-gain frequency of the loop gain
-    p2: float  # Hz, non-dominant pole
+    f_135: float  # Hz, where the loop gain's phase reaches -135 deg (inf for a single-pole loop)
     slew: float  # V/s, differential output
     r_switch: float  # ohm, series input switch
     noise_white: float  # V/rtHz, input-referred floor
@@ -61,23 +61,53 @@ def closed_loop_gain(design, parameters):
     return (design.c_in / design.c_f) / (1 + 1 / loop_gain(design, parameters))
 
 
-# DYNAMICS
+# FEEDBACK NETWORK
+def input_resistance(design, parameters):
+    """Pixel source and series input switch."""
+    return design.r_source + parameters.r_switch
+
+
 def input_time_constant(design, parameters):
     """(Rsource + Rswitch) Cin, with the summing node held by the loop."""
-    return (design.r_source + parameters.r_switch) * design.c_in
+    return input_resistance(design, parameters) * design.c_in
 
 
-def dominant_pole(design, parameters):
-    """p1 in rad/s, from |T(j wu)| = 1 with T = T0 / ((1 + s/p1)(1 + s/p2))."""
-    t0 = loop_gain(design, parameters)
-    wu = 2 * math.pi * parameters.ugf
-    w2 = 2 * math.pi * parameters.p2
-    ratio = t0 ** 2 / (1 + (wu / w2) ** 2) - 1
-    if ratio <= 0:
-        raise MeasureError(f"loop gain {t0:.3g} cannot reach unity at {parameters.ugf:.3g} Hz")
-    return wu / math.sqrt(ratio)
+def feedback_network(design, parameters, f):
+    """beta(jf) = Cf / (Cf + Cped + Cpar + Cin / (1 + jf R Cin)), the pixel source at AC ground.
+
+    Above 1 / (2 pi R Cin) the source resistance hides Cin from the summing node, so beta rises
+    and the loop's crossing moves up, while the plate still charges through R.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    c_in = design.c_in / (1 + s * input_time_constant(design, parameters))
+    return design.c_f / (design.c_f + design.c_ped + parameters.c_par + c_in)
 
 
+def ota_poles(design, parameters, iterations=50):
+    """Dominant and non-dominant pole of A = A0 / ((1 + s/pa)(1 + s/p2)), in Hz.
+
+    They put the unity gain of A beta at the loop's unity-gain frequency and its phase at -135 deg
+    where the loop's is, once the feedback network's own magnitude and phase are taken out.
+    """
+    a0, ugf, f_135 = parameters.a0, parameters.ugf, parameters.f_135
+    beta_ugf = abs(feedback_network(design, parameters, ugf))
+    lead_135 = math.degrees(np.angle(feedback_network(design, parameters, f_135))) if math.isfinite(f_135) else 0.0
+    p2 = f_135
+    for _ in range(iterations):
+        ratio = (a0 * beta_ugf) ** 2 / (1 + (ugf / p2) ** 2) - 1
+        if ratio <= 0:
+            raise MeasureError(f"A0 beta of {a0 * beta_ugf:.3g} cannot reach unity at {ugf:.3g} Hz")
+        pa = ugf / math.sqrt(ratio)
+        if not math.isfinite(f_135):
+            break
+        lag = 135 + lead_135 - math.degrees(math.atan(f_135 / pa))
+        if not 0 < lag < 90:
+            raise MeasureError(f"the loop's phase at {f_135:.3g} Hz leaves {lag:.1f} deg for a second pole")
+        p2 = f_135 / math.tan(math.radians(lag))
+    return pa, p2
+
+
+# DYNAMICS
 def source_waveform(design, t, step):
     """Pixel step with a linear edge centred on t = 0."""
     return step * np.clip(t / design.edge + 0.5, 0, 1)
@@ -86,25 +116,31 @@ def source_waveform(design, t, step):
 def step_response(design, parameters, step, t):
     """Differential output at times t for a pixel step whose edge is centred on t = 0.
 
-    The plate follows the source through the input RC. The loop is two-pole,
-    T = T0 / ((1 + s/p1)(1 + s/p2)), with p2 acting on the error ahead of the output stage,
-    and the output moves no faster than the slew rate.
+    The states are the voltage q across Cin, the OTA input u behind its non-dominant pole and the
+    output change y. Charge on the summing node gives its voltage x = (Cin q - Cf y) / (Cf + Cped + Cpar),
+    the plate charges through R, and the OTA is A0 / ((1 + s/pa)(1 + s/p2)) with its output rate
+    held within the slew rate.
     """
-    t0 = loop_gain(design, parameters)
-    p1 = dominant_pole(design, parameters)
-    p2 = 2 * math.pi * parameters.p2
-    tau = input_time_constant(design, parameters)
-    gain = design.c_in / design.c_f
-    slew = parameters.slew
+    pa, p2 = ota_poles(design, parameters)
+    wa, w2 = 2 * math.pi * pa, 2 * math.pi * p2
+    a0, slew = parameters.a0, parameters.slew
+    c_in, c_f, c_x = design.c_in, design.c_f, design.c_ped + parameters.c_par
+    resistance = input_resistance(design, parameters)
+
+    def summing_node(source, q, y):
+        if resistance == 0:
+            return (c_in * source - c_f * y) / (c_in + c_f + c_x)
+        return (c_in * q - c_f * y) / (c_f + c_x)
 
     def derivative(time, state):
-        plate, error_filtered, output = state
+        q, u, y = state
         source = step * min(max(time / design.edge + 0.5, 0.0), 1.0)
-        error = gain * plate - output
-        rate = p1 * (t0 * error_filtered - output)
-        return [(source - plate) / tau,
-                p2 * (error - error_filtered),
-                min(max(rate, -slew), slew)]
+        x = summing_node(source, q, y)
+        charge = 0.0 if resistance == 0 else (source - q - x) / (resistance * c_in)
+        follow = 0.0 if math.isinf(w2) else w2 * (x - u)
+        drive = x if math.isinf(w2) else u
+        rate = wa * (a0 * drive - y)
+        return [charge, follow, min(max(rate, -slew), slew)]
 
     start = -design.edge / 2
     after = t[t > start]
@@ -232,6 +268,7 @@ def predict(design, parameters):
     loop_band = (low, math.pi / 2 * parameters.ugf)
     ktc = ktc_noise_estimate(design, parameters)
     gain = closed_loop_gain(design, parameters)
+    pa, p2 = ota_poles(design, parameters)
     return {
         "t_settle_ns": model_settling_time(design, parameters) * 1e9,
         "sample_err_pct": sample_error(design, parameters),
@@ -243,4 +280,6 @@ def predict(design, parameters):
         "gain": gain,
         "abeta_db": 20 * math.log10(loop_gain(design, parameters)),
         "tau_in_ns": input_time_constant(design, parameters) * 1e9,
+        "ota_pole_khz": pa * 1e-3,
+        "p2_mhz": p2 * 1e-6,
     }

@@ -75,7 +75,7 @@ def read_operating_point(path):
 
 # LOOP
 def read_loop(path, design):
-    """A0, summing-node parasitic, unity-gain frequency and non-dominant pole of the amplify-phase loop."""
+    """A0, summing-node parasitic, unity-gain frequency and -135 deg frequency of the amplify-phase loop."""
     raw = read_raw(path)
     f, t_dm = raw.with_scale("t_dm")
     a_ol = raw.vector("a_ol")
@@ -98,8 +98,8 @@ def read_loop(path, design):
         raise MeasureError("loop gain phase never falls through -135 deg, so no non-dominant pole is seen")
     i = below[0]
     log_f = np.log10(f)
-    p2 = 10 ** (log_f[i - 1] + (-135 - phase[i - 1]) / (phase[i] - phase[i - 1]) * (log_f[i] - log_f[i - 1]))
-    return {"a0": a0, "c_par": c_par, "ugf": margins["unity_frequency"], "p2": float(p2),
+    f_135 = 10 ** (log_f[i - 1] + (-135 - phase[i - 1]) / (phase[i] - phase[i - 1]) * (log_f[i] - log_f[i - 1]))
+    return {"a0": a0, "c_par": c_par, "ugf": margins["unity_frequency"], "f_135": float(f_135),
             "pm": margins["phase_margin"]}
 
 
@@ -176,7 +176,7 @@ def measure(folder, header, netlist, temperature):
     loop = read_loop(ac / "model_loop.raw", design)
     noise = read_noise(ac / "model_noise.raw")
     parameters = Parameters(
-        a0=loop["a0"], c_par=loop["c_par"], ugf=loop["ugf"], p2=loop["p2"],
+        a0=loop["a0"], c_par=loop["c_par"], ugf=loop["ugf"], f_135=loop["f_135"],
         slew=read_slew(slew_run / "model_slew.raw"), r_switch=read_switch(ac / "model_switch.raw"),
         noise_white=noise["white"], noise_corner=noise["corner"], offset=operating["offset"],
         temperature=temperature + 273.15)
@@ -193,7 +193,7 @@ def measure(folder, header, netlist, temperature):
         "a0_db": 20 * math.log10(parameters.a0),
         "cpar_pf": parameters.c_par * 1e12,
         "ugf_mhz": parameters.ugf * 1e-6,
-        "p2_mhz": parameters.p2 * 1e-6,
+        "f135_mhz": parameters.f_135 * 1e-6,
         "pm_deg": loop["pm"],
         "slew_v_per_us": parameters.slew * 1e-6,
         "r_switch_ohm": parameters.r_switch,
