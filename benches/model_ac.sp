@@ -1,10 +1,11 @@
 giecol model parameters in the amplify phase: loop gain, input switch and noise
 
-* The blocks are wired as the top level wires them, in normal mode, with the outputs
-* balanced. As in the loop and noise benches, the only bench elements between blocks are
-* the Tian probes in the output lines and a noiseless bleed across each Cf (1 kohm at DC,
-* 1 Tohm in the small-signal analyses), and the operating point is a transient from the
-* nodesets (optran), because a plain DC solve needs gmin stepping, which drops them.
+* The blocks are wired as the top level wires them, in normal mode. As in the loop and
+* noise benches, the only bench elements between blocks are the Tian probes in the output
+* lines and a noiseless bleed across each Cf (1 kohm at DC, 1 Tohm in the small-signal
+* analyses), here returned through offsets held at 0 V, so the outputs sit balanced. The
+* operating point is a transient from the nodesets (optran), because a plain DC solve
+* needs gmin stepping, which drops them.
 
 * BLOCKS
 xbias vdd 0 ibias vbp vbc vbp_rep vd_rep giecol_bias
@@ -21,8 +22,10 @@ vprobep outp_o outp dc 0 ac 0
 vproben outn_o outn dc 0 ac 0
 iprobep 0 outp_o dc 0 ac 0
 iproben 0 outn_o dc 0 ac 0
-rbleedp cinp outn 1k ac=1e12 noisy=0
-rbleedn cinn outp 1k ac=1e12 noisy=0
+rbleedp cinp bleedp 1k ac=1e12 noisy=0
+rbleedn cinn bleedn 1k ac=1e12 noisy=0
+vswingp bleedp outn dc 0
+vswingn bleedn outp dc 0
 .nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
 + v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4

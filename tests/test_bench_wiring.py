@@ -89,7 +89,7 @@ def wiring_errors(deck, suffix):
     return errors
 
 
-CASES = [("loop.sp", ""), ("loop.sp", "_s"), ("noise.sp", ""), ("psrr.sp", "")]
+CASES = [("loop.sp", ""), ("loop.sp", "_s"), ("noise.sp", ""), ("psrr.sp", ""), ("model_ac.sp", "")]
 
 
 @pytest.mark.parametrize("deck,suffix", CASES)
@@ -158,7 +158,7 @@ def test_a_bleed_to_the_wrong_output_is_caught(tmp_path):
 
 
 AMMETERS = [("loop.sp", "vidd_ota", "xota"), ("loop.sp", "vidd_ota_s", "xota_s"),
-            ("noise.sp", "vidd_ota", "xota"), ("psrr.sp", "vidd_ota", "xota")]
+            ("noise.sp", "vidd_ota", "xota"), ("psrr.sp", "vidd_ota", "xota"), ("model_ac.sp", "vidd_ota", "xota")]
 
 
 @pytest.mark.parametrize("deck,ammeter,block", AMMETERS)

@@ -211,6 +211,62 @@ output_offset,tt sample 3,-2.0,mV,schematic
 """
 
 
+# MODEL BENCH
+MODEL_LOOP = {"t0": 100.0, "f1": 100e3, "f2": 40e6, "beta": 0.15}
+MODEL_NOISE = {"white": 8e-9, "corner": 400e3}
+MODEL_SLEW = 40e6  # V/s, differential
+MODEL_SWITCH = {"resistance": 20.0, "capacitance": 1e-12}
+MODEL_OP = {"outp": 0.41, "outn": 0.40}
+
+
+def model_loop_plot():
+    f = np.logspace(3, 9, 121)
+    loop = two_pole(f, MODEL_LOOP["t0"], MODEL_LOOP["f1"], MODEL_LOOP["f2"])
+    beta = np.full_like(f, MODEL_LOOP["beta"]) + 0j
+    return ("AC Analysis", [
+        ("frequency", "frequency", f + 0j),
+        ("t_dm", "notype", loop),
+        ("a_ol", "notype", loop / beta),
+        ("beta", "notype", beta),
+    ])
+
+
+def model_noise_plot():
+    f = np.logspace(3, 7, 41)
+    density = MODEL_NOISE["white"] * np.sqrt(1 + MODEL_NOISE["corner"] / f)
+    return ("Noise Spectral Density Curves", [("frequency", "frequency", f), ("vn_in", "notype", density)])
+
+
+def model_switch_plot():
+    f = np.logspace(5, 7, 21)
+    impedance = MODEL_SWITCH["resistance"] + 1 / (2j * np.pi * f * MODEL_SWITCH["capacitance"])
+    return ("AC Analysis", [("frequency", "frequency", f + 0j), ("z_switch", "notype", impedance)])
+
+
+def model_slew_plot(sign=1):
+    """Output from -0.25 V, 2 ns after a 1 ns pixel edge at 100 ns, at MODEL_SLEW up to 0.75 V."""
+    t = np.round(np.arange(0, 300e-9 + 1e-12, 0.25e-9), 15)
+    source = ramp(t, 100e-9, 1e-9, 0.0, 0.5)
+    output = -0.25 + sign * np.clip((t - 102e-9) * MODEL_SLEW, 0.0, 1.0)
+    return ("Transient Analysis", [
+        ("time", "time", t),
+        ("v(sp)", "voltage", 0.4 + source / 2),
+        ("v(sn)", "voltage", 0.4 - source / 2),
+        ("v(outp)", "voltage", 0.4 + output / 2),
+        ("v(outn)", "voltage", 0.4 - output / 2),
+    ])
+
+
+def model_op_plot(input_on=1.2):
+    t = np.linspace(0, 20e-9, 21)
+    level = {"v(outp)": MODEL_OP["outp"], "v(outn)": MODEL_OP["outn"], "v(vcmfb)": 0.47, "v(vdd)": 1.2,
+             "v(input_on)": input_on, "v(input_on_b)": 1.2 - input_on, "v(short)": 0.0, "v(short_b)": 1.2,
+             "v(reset)": 0.0, "v(reset_b)": 1.2, "v(pedestal)": 1.2, "v(pedestal_b)": 0.0}
+    vectors = [("time", "time", t)] + [(name, "voltage", np.full_like(t, value)) for name, value in level.items()]
+    vectors.append(("i(vidd_ota)", "current", np.full_like(t, -0.7e-3)))
+    return ("Transient Analysis", vectors)
+
+
 def main():
     write_raw(HERE / "row_rising.raw", [row_plot(0.125)])
     write_raw(HERE / "row_falling.raw", [row_plot(-0.125)])
@@ -227,6 +283,13 @@ def main():
     write_raw(HERE / "noise_low_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 1.2, "high": 0.9})])
     write_raw(HERE / "noise_high_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 0.9, "high": 1.2})])
     write_raw(HERE / "two_plots.raw", [noise_plot(), short_ac_plot()])
+    write_raw(HERE / "model_loop.raw", [model_loop_plot()])
+    write_raw(HERE / "model_noise.raw", [model_noise_plot()])
+    write_raw(HERE / "model_switch.raw", [model_switch_plot()])
+    write_raw(HERE / "model_slew.raw", [model_slew_plot()])
+    write_raw(HERE / "model_slew_falling.raw", [model_slew_plot(-1)])
+    write_raw(HERE / "model_op.raw", [model_op_plot()])
+    write_raw(HERE / "model_op_input_off.raw", [model_op_plot(input_on=0.0)])
 
     # damaged files
     good = (HERE / "noise.raw").read_bytes()
