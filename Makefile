@@ -1,6 +1,6 @@
 CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
-BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
+BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch model
 
 .PHONY: test pytest signoff table pending layout rules pictures crossings $(BENCHES)
 

@@ -41,8 +41,8 @@ class Parameters:
     r_switch: float  # ohm, series input switch
     noise_white: float  # V/rtHz, input-referred floor
     noise_corner: float  # Hz, flicker corner
-    offset: float = 0.0  # V, differential output
-    temperature: float = 300.15  # K
+    offset: float  # V, differential output
+    temperature: float  # K
 
 
 # STATIC GAIN
@@ -241,24 +241,23 @@ def record_snr(amplitude, noise_rms, samples=4096, cycles=401, seed=1):
     return 10 * math.log10(signal / noise)
 
 
-def row_snr(design, parameters, white=None, corner=None, band=None):
-    """SNR over a 4096-sample record of a full-scale output sine with the band's noise at the output.
+def row_snr(design, parameters, band=None):
+    """SNR over a 4096-sample record of a full-scale sine with the band's noise, both at the input.
 
-    Every sample sees the whole band, which lies mostly above half the row rate, so the samples
-    are drawn independent with the band's variance.
+    The pixel sine of full_scale / ideal_gain gives the full-scale output, and the closed-loop gain
+    scales signal and noise alike. Every sample sees the whole band, which lies mostly above half
+    the row rate, so the samples are drawn independent with the band's variance.
     """
-    white = parameters.noise_white if white is None else white
-    corner = parameters.noise_corner if corner is None else corner
     low, high = noise_band(design) if band is None else band
-    noise = closed_loop_gain(design, parameters) * integrated_noise(white, corner, low, high)
-    return record_snr(design.full_scale, noise)
+    noise = integrated_noise(parameters.noise_white, parameters.noise_corner, low, high)
+    return record_snr(design.full_scale / design.ideal_gain, noise)
 
 
 def snr_limit(design):
     """SNR with the specification's 15 nV/rtHz, flat, in the same band and record."""
     low, high = noise_band(design)
-    noise = design.ideal_gain * integrated_noise(design.spec_density, 0.0, low, high)
-    return record_snr(design.full_scale, noise)
+    noise = integrated_noise(design.spec_density, 0.0, low, high)
+    return record_snr(design.full_scale / design.ideal_gain, noise)
 
 
 def predict(design, parameters):
@@ -267,17 +266,16 @@ def predict(design, parameters):
     input_rms = integrated_noise(parameters.noise_white, parameters.noise_corner, low, high)
     loop_band = (low, math.pi / 2 * parameters.ugf)
     ktc = ktc_noise_estimate(design, parameters)
-    gain = closed_loop_gain(design, parameters)
     pa, p2 = ota_poles(design, parameters)
     return {
         "t_settle_ns": model_settling_time(design, parameters) * 1e9,
         "sample_err_pct": sample_error(design, parameters),
         "snr_db": row_snr(design, parameters),
         "snr_loop_band_db": row_snr(design, parameters, band=loop_band),
-        "snr_with_ktc_db_estimate": record_snr(design.full_scale, gain * math.hypot(input_rms, ktc)),
+        "snr_with_ktc_db_estimate": record_snr(design.full_scale / design.ideal_gain, math.hypot(input_rms, ktc)),
         "noise_in_uv": input_rms * 1e6,
         "ktc_in_uv_estimate": ktc * 1e6,
-        "gain": gain,
+        "gain": closed_loop_gain(design, parameters),
         "abeta_db": 20 * math.log10(loop_gain(design, parameters)),
         "tau_in_ns": input_time_constant(design, parameters) * 1e9,
         "ota_pole_khz": pa * 1e-3,

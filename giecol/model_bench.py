@@ -17,6 +17,7 @@ TOP_INCLUDE = ".include $ROOT/ip/giecol.sp"
 
 NOISE_FIT = (100e3, 3e6)  # Hz, white floor and flicker corner are fitted here
 SWITCH_FREQUENCY = 1e6  # Hz
+BETA_FREQUENCY = 100e3  # Hz, above the bleed and below the input RC
 SLEW_LEVELS = (-0.15, 0.15)  # V differential, middle of the swing, pair fully steered
 LOW_FREQUENCY_PHASE = 10  # deg, most a plateau reading may be off zero
 CONTROLS_HIGH = ("input_on", "pedestal", "reset_b", "short_b")  # normal mode, amplify phase
@@ -86,7 +87,7 @@ def read_loop(path, design):
                            "so it is no plateau")
     a0 = float(abs(a_ol[0]))
 
-    beta_mid = float(abs(np.interp(math.log(NOISE_FIT[0]), np.log(f), beta.real)))
+    beta_mid = float(np.interp(math.log(BETA_FREQUENCY), np.log(f), np.abs(beta)))
     c_par = design.c_f / beta_mid - (design.c_in + design.c_f + design.c_ped)
     if c_par < 0:
         raise MeasureError(f"feedback factor {beta_mid:.4f} is above what Cin, Cf and Cped allow")

@@ -26,7 +26,7 @@ from make_cases import MODEL_LOOP, MODEL_NOISE, MODEL_OP, MODEL_SLEW, MODEL_SWIT
 # A design with no input RC, and a loop that is a single pole unless a test adds more
 NO_SOURCE = Design(r_source=0.0)
 SINGLE_POLE = Parameters(a0=1e6, c_par=1e-12, ugf=10e6, f_135=math.inf, slew=math.inf, r_switch=0.0,
-                         noise_white=10e-9, noise_corner=0.0)
+                         noise_white=10e-9, noise_corner=0.0, offset=0.0, temperature=300.15)
 
 
 def unity_and_135(t0, f1, f2):
@@ -112,8 +112,7 @@ def test_noise_band_edges():
 
 def test_row_snr_of_a_white_floor():
     low, high = noise_band(NO_SOURCE)
-    output_noise = closed_loop_gain(NO_SOURCE, SINGLE_POLE) * 10e-9 * math.sqrt(high - low)
-    expected = 20 * math.log10(0.25 / math.sqrt(2) / output_noise)
+    expected = 20 * math.log10(0.0625 / math.sqrt(2) / (10e-9 * math.sqrt(high - low)))
     assert row_snr(NO_SOURCE, SINGLE_POLE) == pytest.approx(expected, abs=0.3)
 
 
@@ -124,7 +123,7 @@ def test_flicker_lowers_the_snr():
 
 def test_snr_limit_is_the_model_row_minimum():
     low, high = noise_band(Design())
-    expected = 20 * math.log10(0.25 / math.sqrt(2) / (4 * 15e-9 * math.sqrt(high - low)))
+    expected = 20 * math.log10(0.0625 / math.sqrt(2) / (15e-9 * math.sqrt(high - low)))
     assert snr_limit(Design()) == pytest.approx(expected, abs=0.3)
     config = tomllib.loads((ROOT / "signoff" / "giecol.toml").read_text())
     row = next(spec for spec in config["spec"] if spec["name"] == "model_snr")
