@@ -50,6 +50,14 @@ def test_single_pole_from_the_dark_level_settles_in_tau_ln_2000():
     assert model_settling_time(NO_SOURCE, SINGLE_POLE) == pytest.approx(tau * math.log(2000), rel=0.01)
 
 
+def test_negative_step_from_the_top_settles_the_same():
+    falling = replace(NO_SOURCE, dark=0.25, pixel_step=-0.125)
+    tau = 1 / (2 * math.pi * SINGLE_POLE.ugf)
+    t, _, output = row_waveforms(falling, SINGLE_POLE)
+    assert output[-1] == pytest.approx(-0.25, abs=1e-5)
+    assert model_settling_time(falling, SINGLE_POLE) == pytest.approx(tau * math.log(2000), rel=0.01)
+
+
 def test_positive_pixel_step_raises_the_output_by_four_times():
     t, source, output = row_waveforms(NO_SOURCE, SINGLE_POLE)
     assert source[-1] == pytest.approx(0.125)
@@ -178,6 +186,11 @@ def test_read_loop():
     assert loop["c_par"] == pytest.approx(1e-12 / MODEL_LOOP["beta"] - 5.3125e-12, rel=1e-6)
     assert loop["ugf"] == pytest.approx(unity, rel=1e-3)
     assert loop["f_135"] == pytest.approx(f_135, rel=1e-2)
+
+
+def test_loop_without_a_second_pole_fails():
+    with pytest.raises(MeasureError, match="-135"):
+        model_bench.read_loop(CASES / "model_loop_single_pole.raw", Design())
 
 
 def test_read_noise():

@@ -231,6 +231,18 @@ def model_loop_plot():
     ])
 
 
+def model_single_pole_loop_plot():
+    f = np.logspace(3, 9, 121)
+    loop = MODEL_LOOP["t0"] / (1 + 1j * f / MODEL_LOOP["f1"])
+    beta = np.full_like(f, MODEL_LOOP["beta"]) + 0j
+    return ("AC Analysis", [
+        ("frequency", "frequency", f + 0j),
+        ("t_dm", "notype", loop),
+        ("a_ol", "notype", loop / beta),
+        ("beta", "notype", beta),
+    ])
+
+
 def model_noise_plot():
     f = np.logspace(3, 7, 41)
     density = MODEL_NOISE["white"] * np.sqrt(1 + MODEL_NOISE["corner"] / f)
@@ -284,6 +296,7 @@ def main():
     write_raw(HERE / "noise_high_worst.raw", [noise_points_plot({"balanced": 1.0, "low": 0.9, "high": 1.2})])
     write_raw(HERE / "two_plots.raw", [noise_plot(), short_ac_plot()])
     write_raw(HERE / "model_loop.raw", [model_loop_plot()])
+    write_raw(HERE / "model_loop_single_pole.raw", [model_single_pole_loop_plot()])
     write_raw(HERE / "model_noise.raw", [model_noise_plot()])
     write_raw(HERE / "model_switch.raw", [model_switch_plot()])
     write_raw(HERE / "model_slew.raw", [model_slew_plot()])
