@@ -18,7 +18,7 @@ The summing-node parasitic is what the simulated divider Cf/(Cf + Cin + Cped + C
 - The output rate is held within the slew rate.
 - The settling time is read from the model's waveform by the row bench's own measurement: 0.1 % of the final value, from the 50 % point of the 1 ns pixel edge, over the same 1 us record.
 - The density is fitted as white floor plus flicker corner between 100 kHz and 3 MHz.
-- The density is integrated from 289 kHz to 7.6 MHz. Below 1/(2 pi 550 ns) the reset, 550 ns before the sample, cancels the noise that it stored on Cin. The upper edge is the noise bandwidth of a single pole that settles to 0.1 % in the specification's 250 ns. The band is fixed, so that model_snr compares densities alone. The loop's own band (pi/2 times its unity-gain frequency) gives snr_loop_band_db, a few dB lower.
+- The density is integrated from 289 kHz to 7.6 MHz. Below 1/(2 pi 550 ns) the reset, 550 ns before the sample, cancels the noise that it stored on Cin. The upper edge is the noise bandwidth of a single pole that settles to 0.1 % in the specification's 250 ns. The band is fixed, so that model_snr compares densities alone. The loop's own band (pi/2 times its unity-gain frequency) gives snr_loop_band_db, about 5 dB lower.
 - The SNR is the FFT of 4096 samples of a full-scale sine in bin 401 plus Gaussian noise of the band's variance (seed 1), referred to the input. The limit of model_snr is the same computation with a flat 15 nV/rtHz, 60.72 dB.
 - kT/C of the reset is an estimate, sqrt(2 k T Csum)/Cin at the input, printed as ktc_in_uv_estimate and snr_with_ktc_db_estimate and kept out of snr_db, because .noise cannot see it.
 - The reset stores the OTA offset on Cin, so offset and common-mode error are printed but do not enter the step.
@@ -27,7 +27,7 @@ The summing-node parasitic is what the simulated divider Cf/(Cf + Cin + Cped + C
 
 The first cut took the input RC as a pole of its own ahead of a two-pole loop whose unity-gain frequency and second pole (the -135 deg frequency) were read straight from the simulated loop gain. `signoff sim signoff/giecol.toml model --corner tt` (commit b98373a) gave 73.2 ns against 109.4 ns on the transistor row, so settle_err_pct = 33.1 against 15.
 
-The transistor error decays with a time constant of about 13.5 ns between 30 and 110 ns after the edge (row bench at tt), slower than either the input RC (8.1 ns) or 1/(2 pi 17.2 MHz) = 9.2 ns. The source resistance makes the input RC part of the feedback network. Above about 20 MHz the 2 kohm hides Cin from the summing node, so beta rises (0.143 at 100 kHz and 0.17 at 16 MHz in the beta vector of benches/model_ac.sp, run by hand at tt) and lifts the loop's crossing, while the plate still charges through R. The coupled network has a closed-loop pole near 10 MHz that neither part has alone. The first cut counted the lifted crossing and then the RC again on its own. The slew limit plays no part at tt, because the slew deck reads 44.5 V/us and the linear response is never steeper than about 22 V/us.
+The transistor error decays with a time constant of about 13.5 ns between 30 and 110 ns after the edge (row bench at tt), slower than either the input RC (8.1 ns) or 1/(2 pi 17.2 MHz) = 9.2 ns. The source resistance makes the input RC part of the feedback network. Approaching 1/(2 pi R Cin), about 20 MHz, the 2 kohm hides Cin from the summing node, so beta rises (0.143 at 100 kHz and 0.17 at 16 MHz in the beta vector of benches/model_ac.sp, run by hand at tt) and lifts the loop's crossing, while the plate still charges through R. The coupled network has a closed-loop pole near 10 MHz that neither part has alone. The first cut counted the lifted crossing and then the RC again on its own. The slew limit plays no part at tt, because the slew deck reads 44.5 V/us and the transistor row's output never rises faster than about 23 V/us.
 
 ## Attempt 1: the input RC inside the loop
 
@@ -47,8 +47,8 @@ The model now solves the network as described above. `signoff sim signoff/giecol
 
 Every model row holds at every corner. The model is optimistic at sf_hot and fs_cold, where only tt is held to the transistors:
 
-- At sf_hot the transistor error is still -2.95 mV at 100 ns after the edge, against -0.54 mV in the model. The row ends at +0.25 V with outn at 0.275 V, where the NMOS output stack lowers the loop gain (the pending swing-end loop-gain row reads 35.2 dB there), while the model reads the loop at the balanced output. We take this to be the cause, but the model was not run from the swing-end loop.
-- At fs_cold the output enters the band at about 85 ns, overshoots to +0.59 mV at 116 ns and returns with a time constant near 50 ns. A two-pole loop cannot make such a slow term. Its origin was not traced. It is the corner where the mirror ratio misses at the swing end.
+- At sf_hot the transistor error is still -2.95 mV at 100 ns after the edge, against -0.54 mV in the model. The row ends at +0.25 V with outn at 0.275 V, where the NMOS output stack lowers the loop gain (the pending swing-end loop-gain row reads 35.2 dB there), while the model reads the loop at the balanced output. Fed by hand with the loop gain at +0.25 V from `signoff sim signoff/giecol.toml loop --corner sf_hot` (A0 51.9 dB, unity gain at 11.6 MHz) and its other sf_hot figures unchanged, the model gives 116.7 ns (18 %). The swing end thus explains about a fifth of the gap, and the rest was not traced.
+- At fs_cold the output enters the band at about 85 ns, overshoots to +0.59 mV at 116 ns and returns with a time constant near 50 ns. A two-pole loop cannot make such a slow term. `signoff sim signoff/giecol.toml loop --corner fs_cold` reads nearly the same loop at the balanced output and at +0.25 V (A0 58.5 and 58.4 dB, unity gain at 18.8 MHz), so the term is in neither small-signal loop. Its origin was not traced. fs_cold is also the corner where the mirror ratio misses at the swing end.
 
 model_snr holds at the corners where the density at 100 kHz is above 15 nV/rtHz (all but ss_cold in this deck), because the density at 100 kHz is mostly flicker while the band is dominated by the white floor. Moving the lower band edge to 1 kHz would lower snr_db at ff_hot by 1.2 dB with the fitted density, still above the limit. Below about 30 kHz the simulated density rises faster than 1/f, which the fit leaves out.
 
