@@ -49,6 +49,9 @@ xcln outn 0 cap_cmim w=36.51u l=36.51u
 cbp tbusp 0 10p
 cbn tbusn 0 10p
 
+* The deck has no .save, because with one ngspice runs no .noise ("no data saved for Noise
+* analysis"). Each write below keeps only the vectors that a figure needs.
+
 .control
 set num_threads=1
 optran 0 0 0 1n 2u 0
