@@ -99,8 +99,9 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - The shifter bias is about 2.5 uA for VD headroom, and the 4 pF from VD to the mirror
        gate drives the gate's fast edges, so the shifter bias no longer slews it. The row's
        settling time and common mode are the check.
-     - ``row`` (``settling``, ``output_common_mode``). The model's slew term is not
-       built yet.
+     - ``row`` (``settling``, ``output_common_mode``), and ``model``, whose slew term
+       reads the slew rate from a transient that steers the pair fully (44.5 V/us at tt,
+       which the row's output never reaches).
    * - R10
      - 30 offset samples of a 3.7 us whole-circuit transient take 25 to 30 minutes on
        8 cores.
@@ -226,3 +227,11 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - moderate
      - The band is 0.1 % of the final differential value, 0.25 mV at +0.25 V.
      - ``row`` (row ``settling``), ``tests/test_measure.py`` (note on the settling band).
+
+The reviewers also worked through cases that they found sound: the tail and pair headroom at
+ss_cold, the NMOS half of each switch at ss_cold, the reset switch's leakage at ff_hot, the
+two-pole settling arithmetic, the decoding of every mode code, the bus's DC accuracy and the
+supply current. Of these, the decoding is now run by the ``logic`` bench (every code loaded at
+a rising edge of rst, tm changes away from that edge ignored, the pedestal never before
+reset_b, every complement pair opposite), and the two-pole settling arithmetic by the
+``model`` bench against the transistor row.
