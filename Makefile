@@ -2,16 +2,27 @@ CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
 BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch
 
-.PHONY: test pytest signoff table pending layout rules pictures crossings $(BENCHES)
+.PHONY: test pytest signoff table pending layout rules pictures crossings ctrl ctrl-check $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
-test: pytest layout rules signoff
+test: pytest layout rules ctrl-check signoff
 
 pytest:
 	python3 -m pytest -q tests
 
 signoff:
 	scripts/signoff_all.sh
+
+# CONTROL LOGIC
+# The stock OpenROAD flow on giecol_ctrl in build/flow, then its cell netlist for the benches
+ctrl:
+	python3 -m giecol.flow
+	python3 scripts/ctrl_netlist.py
+
+# The committed netlist must be what this run of the flow gives
+ctrl-check:
+	python3 -m giecol.flow
+	python3 scripts/ctrl_netlist.py --check
 
 # TYPICAL CHARACTERISATION AND ITS TABLE
 table: layout

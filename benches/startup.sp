@@ -69,7 +69,9 @@ srstn vdd outn_rst hold 0 presw
 .control
 set num_threads=1
 optran 0 0 0 1n 1u 0
-tran 2n 12u 0 10n
+* The tie cells and flops of the ramp copy regenerate as its supply passes about 0.7 V.
+* A step of up to 10 ns let ngspice jump into that event and stop (timestep too small).
+tran 2n 12u 0 2n
 write startup.raw
 .endc
 .end

@@ -41,7 +41,7 @@ module giecol_ctrl (
   assign reset_b_delayed[0] = reset_b;
 
   for (genvar stage = 0; stage < 4; stage++) begin : g_delay
-    (* keep, dont_touch = "true" *)
+    (* keep, dont_touch = 1 *)
     sg13g2_dlygate4sd3_1 u_delay (.A(reset_b_delayed[stage]), .X(reset_b_delayed[stage + 1]));
   end
 
@@ -51,17 +51,17 @@ module giecol_ctrl (
   // Kit inverters of fixed strength drive the transmission gates, so every bench sees
   // the edges that the switches were sized for. The reset and pedestal pairs are the
   // widest switches and get inv_4.
-  (* keep, dont_touch = "true" *) sg13g2_inv_4 u_drive_reset      (.A(~rst),         .Y(reset));
-  (* keep, dont_touch = "true" *) sg13g2_inv_4 u_drive_reset_b    (.A(rst),          .Y(reset_b));
-  (* keep, dont_touch = "true" *) sg13g2_inv_4 u_drive_pedestal   (.A(~pedestal_on), .Y(pedestal));
-  (* keep, dont_touch = "true" *) sg13g2_inv_4 u_drive_pedestal_b (.A(pedestal_on),  .Y(pedestal_b));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_input_on   (.A(short_mode),   .Y(input_on));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_input_on_b (.A(~short_mode),  .Y(input_on_b));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_short      (.A(~short_mode),  .Y(short));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_short_b    (.A(short_mode),   .Y(short_b));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_bus_out    (.A(~short_mode),  .Y(bus_out));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_bus_out_b  (.A(short_mode),   .Y(bus_out_b));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_bus_bias   (.A(~bias_mode),   .Y(bus_bias));
-  (* keep, dont_touch = "true" *) sg13g2_inv_2 u_drive_bus_bias_b (.A(bias_mode),    .Y(bus_bias_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_4 u_drive_reset      (.A(~rst),         .Y(reset));
+  (* keep, dont_touch = 1 *) sg13g2_inv_4 u_drive_reset_b    (.A(rst),          .Y(reset_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_4 u_drive_pedestal   (.A(~pedestal_on), .Y(pedestal));
+  (* keep, dont_touch = 1 *) sg13g2_inv_4 u_drive_pedestal_b (.A(pedestal_on),  .Y(pedestal_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_input_on   (.A(short_mode),   .Y(input_on));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_input_on_b (.A(~short_mode),  .Y(input_on_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_short      (.A(~short_mode),  .Y(short));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_short_b    (.A(short_mode),   .Y(short_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_bus_out    (.A(~short_mode),  .Y(bus_out));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_bus_out_b  (.A(short_mode),   .Y(bus_out_b));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_bus_bias   (.A(~bias_mode),   .Y(bus_bias));
+  (* keep, dont_touch = 1 *) sg13g2_inv_2 u_drive_bus_bias_b (.A(bias_mode),    .Y(bus_bias_b));
 
 endmodule

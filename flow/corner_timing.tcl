@@ -1,0 +1,6 @@
+# Worst setup and hold path at each corner, on the extracted parasitics
+foreach corner $::env(CORNERS) {
+  set report $::env(REPORTS_DIR)/6_finish_$corner.rpt
+  report_checks -scenes $corner -path_delay max -format full_clock_expanded -digits 4 > $report
+  report_checks -scenes $corner -path_delay min -format full_clock_expanded -digits 4 >> $report
+}

@@ -23,3 +23,15 @@ We put four cells in the chain. The same transient then gave the figures below (
 | fs_cold | 1.21 | 0.92 | 1.96 | 1.67 |
 
 Every decoded output was correct for each code (00, 01, 10, 11, and the changes 01 to 10, 10 to 11, 11 to 01, 01 to 00, 00 to 10) after each rising edge of rst, with rst high and again with rst low, at all five corners. Pedestal falls 0.43 ns (ff_hot) to 0.93 ns (ss_cold) after rst rises.
+
+## With the flow's netlist
+
+The same scratch transient was run on the netlist that the OpenROAD flow gives (note on the control flow), with the codes 01, 10, 11 and 00 loaded in turn, at tt, ss_cold and ff_hot. Every decoded output was correct with rst high and with rst low.
+
+| Corner | Delay (ns) | Gap (ns) |
+|---|---|---|
+| tt | 1.53 | 1.44 |
+| ss_cold | 2.02 | 1.89 |
+| ff_hot | 1.31 | 1.23 |
+
+Pedestal now falls 0.24 ns (ff_hot) to 0.56 ns (ss_cold) after rst rises.
