@@ -14,8 +14,7 @@ SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final wind
 SETTLE_BEFORE_STEP = 100e-9  # s, least time from reset release to the pixel step
 
 
-def measure():
-    raw = read_raw(run_dir() / "offset.raw")
+def offsets(raw):
     t = raw.vector("time")
     output = raw.vector("v(outp)") - raw.vector("v(outn)")
     bus = raw.vector("v(tbusp)") - raw.vector("v(tbusn)")
@@ -49,6 +48,10 @@ def measure():
         "bus_err_mv": abs(on_bus - normal) * 1e3,
         "bus_step_mv": abs(moved) * 1e3,
     }
+
+
+def measure():
+    return offsets(read_raw(run_dir() / "offset.raw"))
 
 
 if __name__ == "__main__":
