@@ -26,8 +26,8 @@ rbleedp cinp bleedp 1k ac=1e12 noisy=0
 rbleedn cinn bleedn 1k ac=1e12 noisy=0
 vswingp bleedp outn dc 0
 vswingn bleedn outp dc 0
-.nodeset v(xctrl.q0)=0 v(xctrl.q0_n)={vdd} v(xctrl.xflop0.net5)=0 v(xctrl.xflop0.net2)={vdd} v(xctrl.xflop0.net1)={vdd}
-+ v(xctrl.q1)=0 v(xctrl.q1_n)={vdd} v(xctrl.xflop1.net5)=0 v(xctrl.xflop1.net2)={vdd} v(xctrl.xflop1.net1)={vdd}
+.nodeset v(xctrl.mode_0)=0 v(xctrl.xmode_0_dff_p.net5)=0 v(xctrl.xmode_0_dff_p.net2)={vdd} v(xctrl.xmode_0_dff_p.net1)={vdd}
++ v(xctrl.mode_1)=0 v(xctrl.xmode_1_dff_p.net5)=0 v(xctrl.xmode_1_dff_p.net2)={vdd} v(xctrl.xmode_1_dff_p.net1)={vdd}
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS

@@ -1,5 +1,7 @@
 """The small-signal decks wire the six blocks exactly as the top level does."""
 
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -169,3 +171,63 @@ def test_ota_supply_ammeter_feeds_the_ota_alone(deck, ammeter, block):
     users = [line.split()[0].lower() for line in lines
              if source[2] in line.split()[1:] and not line.startswith(".")]
     assert users == [block, ammeter] or users == [ammeter, block]
+
+
+# MODE FLOPS SET BY NODESET
+# The decks hold the mode flops by .nodeset on nets inside the generated giecol_ctrl, so a
+# netlist written again by the flow with other names must stop here, not in ngspice.
+NODESET_DECKS = ["loop.sp", "noise.sp", "psrr.sp", "ota_loop.sp", "cmfb_loop.sp", "model_ac.sp"]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def subcircuits(path):
+    """Subcircuit name -> (ports, instance name -> cell, set of every net)."""
+    found, current = {}, None
+    for line in logical_lines(path):
+        words = line.split("$")[0].split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ({word.lower() for word in words[2:]}, {}, {word.lower() for word in words[2:]})
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current and keyword.startswith("x"):
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            found[current][1][keyword] = nets[-1]
+            found[current][2].update(nets[:-1])
+    return found
+
+
+def ctrl_nodesets(text):
+    return re.findall(r"v\(xctrl\w*\.([\w.]+)\)", text)
+
+
+def missing_ctrl_nodes(deck_text, ctrl_path, kit_path):
+    ctrl = subcircuits(ctrl_path)["giecol_ctrl"]
+    kit = subcircuits(kit_path)
+    missing = []
+    for node in ctrl_nodesets(deck_text):
+        parts = node.lower().split(".")
+        if len(parts) == 1:
+            found = parts[0] in ctrl[2]
+        else:
+            cell = ctrl[1].get(parts[0])
+            found = cell in kit and parts[1] in kit[cell][2]
+        if not found:
+            missing.append(node)
+    return missing
+
+
+@pytest.mark.parametrize("deck", NODESET_DECKS)
+def test_mode_flop_nodesets_name_nets_of_giecol_ctrl(deck):
+    assert KIT_CELLS.is_file(), f"{KIT_CELLS} is missing"
+    text = (ROOT / "benches" / deck).read_text()
+    assert len(ctrl_nodesets(text)) >= 8
+    assert missing_ctrl_nodes(text, ROOT / "ip" / "giecol_ctrl.sp", KIT_CELLS) == []
+
+
+def test_a_nodeset_on_a_net_the_flow_renamed_is_caught():
+    assert KIT_CELLS.is_file(), f"{KIT_CELLS} is missing"
+    text = ".nodeset v(xctrl.q0)=0 v(xctrl.xflop0.net5)=0 v(xctrl.xmode_0_dff_p.net99)=0 v(xctrl.mode_0)=0"
+    missing = missing_ctrl_nodes(text, ROOT / "ip" / "giecol_ctrl.sp", KIT_CELLS)
+    assert missing == ["q0", "xflop0.net5", "xmode_0_dff_p.net99"]
