@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.signal import zpk2ss
 
 from .measure import MeasureError, settling_time, step_edge
 
@@ -43,6 +44,9 @@ class Parameters:
     noise_corner: float  # Hz, flicker corner
     offset: float  # V, differential output
     temperature: float  # K
+    dominant_pole: float = math.nan  # Hz, fitted to the loop gain; nan pins two poles to ugf and f_135
+    zeros: tuple = ()  # Hz, s/2pi of the OTA's zeros, fitted with the dominant pole
+    poles: tuple = ()  # Hz, s/2pi of the OTA's other poles
 
 
 # STATIC GAIN
@@ -107,6 +111,27 @@ def ota_poles(design, parameters, iterations=50):
     return pa, p2
 
 
+def fitted_shape(parameters):
+    """State space of R(s) = prod(1 - s/z) / prod(1 - s/p), R(0) = 1, from the fitted roots.
+
+    The fit of the loop gain holds the level shifters' pole-zero doublet next to the non-dominant
+    poles. A doublet a few percent apart barely moves the unity-gain frequency or the -135 deg
+    point, but its zero becomes a closed-loop pole, so the step keeps a tail that grows with
+    fz - fp and decays near fz. Every pole must lie in the left half plane.
+    """
+    zeros = 2 * math.pi * np.asarray(parameters.zeros, dtype=complex)
+    poles = 2 * math.pi * np.asarray(parameters.poles, dtype=complex)
+    if len(poles) == 0 or len(zeros) > len(poles):
+        raise MeasureError(f"{len(zeros)} zeros over {len(poles)} poles is no proper OTA shape")
+    if np.any(poles.real >= 0) or not np.all(np.isfinite(poles)) or not np.all(np.isfinite(zeros)):
+        raise MeasureError("the fitted OTA has a pole on or right of the imaginary axis")
+    gain = np.prod(-poles) / np.prod(-zeros)
+    if abs(gain.imag) > 1e-9 * abs(gain):
+        raise MeasureError("fitted roots are not in conjugate pairs")
+    a, b, c, d = zpk2ss(zeros, poles, gain.real)
+    return np.real(a), np.real(b[:, 0]), np.real(c[0]), float(np.real(d[0, 0]))
+
+
 # DYNAMICS
 def source_waveform(design, t, step):
     """Pixel step with a linear edge centred on t = 0."""
@@ -116,13 +141,23 @@ def source_waveform(design, t, step):
 def step_response(design, parameters, step, t):
     """Differential output at times t for a pixel step whose edge is centred on t = 0.
 
-    The states are the voltage q across Cin, the OTA input u behind its non-dominant pole and the
-    output change y. Charge on the summing node gives its voltage x = (Cin q - Cf y) / (Cf + Cped + Cpar),
-    the plate charges through R, and the OTA is A0 / ((1 + s/pa)(1 + s/p2)) with its output rate
-    held within the slew rate.
+    The states are the voltage q across Cin, the output change y and the OTA's states ahead of its
+    dominant pole. Charge on the summing node gives its voltage x = (Cin q - Cf y) / (Cf + Cped + Cpar),
+    the plate charges through R, and the OTA is A0 R(s) / (1 + s/pa) with its output rate held
+    within the slew rate. R(s) is the fitted shape when the parameters carry one, and otherwise
+    1 / (1 + s/p2) with pa and p2 pinned to the unity-gain and -135 deg frequencies.
     """
-    pa, p2 = ota_poles(design, parameters)
-    wa, w2 = 2 * math.pi * pa, 2 * math.pi * p2
+    if parameters.poles:
+        pa = parameters.dominant_pole
+        a, b, c, d = fitted_shape(parameters)
+    else:
+        pa, p2 = ota_poles(design, parameters)
+        if math.isinf(p2):
+            a, b, c, d = np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1.0
+        else:
+            w2 = 2 * math.pi * p2
+            a, b, c, d = np.array([[-w2]]), np.array([w2]), np.array([1.0]), 0.0
+    wa = 2 * math.pi * pa
     a0, slew = parameters.a0, parameters.slew
     c_in, c_f, c_x = design.c_in, design.c_f, design.c_ped + parameters.c_par
     resistance = input_resistance(design, parameters)
@@ -133,23 +168,22 @@ def step_response(design, parameters, step, t):
         return (c_in * q - c_f * y) / (c_f + c_x)
 
     def derivative(time, state):
-        q, u, y = state
+        q, y, inner = state[0], state[1], state[2:]
         source = step * min(max(time / design.edge + 0.5, 0.0), 1.0)
         x = summing_node(source, q, y)
         charge = 0.0 if resistance == 0 else (source - q - x) / (resistance * c_in)
-        follow = 0.0 if math.isinf(w2) else w2 * (x - u)
-        drive = x if math.isinf(w2) else u
+        drive = c @ inner + d * x
         rate = wa * (a0 * drive - y)
-        return [charge, follow, min(max(rate, -slew), slew)]
+        return [charge, min(max(rate, -slew), slew), *(a @ inner + b * x)]
 
     start = -design.edge / 2
     after = t[t > start]
-    solution = solve_ivp(derivative, (start, after[-1]), [0.0, 0.0, 0.0], t_eval=after,
+    solution = solve_ivp(derivative, (start, after[-1]), np.zeros(2 + len(b)), t_eval=after,
                          method="LSODA", max_step=design.edge / 4, rtol=1e-9, atol=1e-12)
     if not solution.success:
         raise MeasureError(f"step response did not integrate: {solution.message}")
     output = np.zeros_like(t, dtype=float)
-    output[t > start] = solution.y[2]
+    output[t > start] = solution.y[1]
     return design.dark + parameters.offset + output
 
 
@@ -267,6 +301,8 @@ def predict(design, parameters):
     loop_band = (low, math.pi / 2 * parameters.ugf)
     ktc = ktc_noise_estimate(design, parameters)
     pa, p2 = ota_poles(design, parameters)
+    if parameters.poles:
+        pa = parameters.dominant_pole
     return {
         "t_settle_ns": model_settling_time(design, parameters) * 1e9,
         "sample_err_pct": sample_error(design, parameters),

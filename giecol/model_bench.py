@@ -1,13 +1,14 @@
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from .dcop import BenchError, simulate
-from .measure import MeasureError, crossings, loop_margins, settling_time, step_edge
-from .model import Design, Parameters, fit_noise, predict, snr_limit
+from .measure import MeasureError, crossings, fit_rational, loop_margins, settling_time, step_edge
+from .model import Design, Parameters, feedback_network, fit_noise, predict, snr_limit
 from .netlist import NetlistError
 from .rawfile import RawFileError, read_raw
 
@@ -20,6 +21,10 @@ SWITCH_FREQUENCY = 1e6  # Hz
 BETA_FREQUENCY = 100e3  # Hz, above the bleed and below the input RC
 SLEW_LEVELS = (-0.15, 0.15)  # V differential, middle of the swing, pair fully steered
 LOW_FREQUENCY_PHASE = 10  # deg, most a plateau reading may be off zero
+SHAPE_ORDERS = ((1, 3), (2, 4), (3, 5))  # zeros and poles of the OTA fit, tried in turn
+SHAPE_START = 10e3  # Hz
+SHAPE_END = 2.0  # times the unity-gain frequency
+SHAPE_ERROR = 0.005  # largest rms relative error of the OTA fit
 CONTROLS_HIGH = ("input_on", "pedestal", "reset_b", "short_b")  # normal mode, amplify phase
 CONTROLS_LOW = ("input_on_b", "pedestal_b", "reset", "short")
 
@@ -104,6 +109,48 @@ def read_loop(path, design):
             "pm": margins["phase_margin"]}
 
 
+def read_shape(path, design, parameters):
+    """Dominant pole, zeros and other poles (Hz) of the OTA as the loop gain shows it.
+
+    The simulated loop gain divided by the feedback network is fitted from SHAPE_START to
+    SHAPE_END times its unity-gain frequency. The lowest order that fits within SHAPE_ERROR with
+    every pole in the left half plane is kept, because a higher order than the loop needs puts
+    a spare pole-zero pair anywhere, often on the right.
+    """
+    raw = read_raw(path)
+    f, t_dm = raw.with_scale("t_dm")
+    inside = (f >= SHAPE_START) & (f <= SHAPE_END * parameters.ugf)
+    ota = t_dm[inside] / feedback_network(design, parameters, f[inside])
+    misses = []
+    for zeros, poles in SHAPE_ORDERS:
+        if np.count_nonzero(inside) < 3 * (zeros + poles + 1):
+            raise MeasureError(f"only {np.count_nonzero(inside)} loop points to fit the OTA's shape")
+        zero_roots, pole_roots, error = fit_rational(f[inside], ota, zeros, poles)
+        if error > SHAPE_ERROR:
+            misses.append(f"{100 * error:.2g} % with {zeros} zeros and {poles} poles")
+            continue
+        if np.any(pole_roots.real >= 0):
+            misses.append(f"a right-half-plane pole with {zeros} zeros and {poles} poles")
+            continue
+        break
+    else:
+        raise MeasureError(f"no fit of the OTA's shape: {', '.join(misses)}")
+    zero_roots, pole_roots = zero_roots / (2 * math.pi), pole_roots / (2 * math.pi)
+    dominant = int(np.argmin(np.abs(pole_roots)))
+    if abs(pole_roots[dominant].imag) > 1e-6 * abs(pole_roots[dominant]):
+        raise MeasureError("the OTA's lowest fitted pole is complex, so it has no dominant pole")
+    return {"dominant_pole": float(-pole_roots[dominant].real), "zeros": tuple(zero_roots),
+            "poles": tuple(np.delete(pole_roots, dominant)), "fit_error": error, "order": poles}
+
+
+def doublet(shape, ugf):
+    """The closest real zero and real pole below the unity-gain frequency, in Hz, or None."""
+    def real_roots(roots):
+        return [-r.real for r in roots if abs(r.imag) <= 1e-6 * abs(r) and 0 < -r.real < ugf]
+    pairs = [(abs(z / p - 1), p, z) for z in real_roots(shape["zeros"]) for p in real_roots(shape["poles"])]
+    return min(pairs)[1:] if pairs else None
+
+
 # INPUT SWITCH
 def read_switch(path):
     raw = read_raw(path)
@@ -181,6 +228,9 @@ def measure(folder, header, netlist, temperature):
         slew=read_slew(slew_run / "model_slew.raw"), r_switch=read_switch(ac / "model_switch.raw"),
         noise_white=noise["white"], noise_corner=noise["corner"], offset=operating["offset"],
         temperature=temperature + 273.15)
+    shape = read_shape(ac / "model_loop.raw", design, parameters)
+    parameters = replace(parameters, dominant_pole=shape["dominant_pole"], zeros=shape["zeros"],
+                         poles=shape["poles"])
 
     # MODEL AGAINST THE TRANSISTORS
     figures = predict(design, parameters)
@@ -196,6 +246,8 @@ def measure(folder, header, netlist, temperature):
         "ugf_mhz": parameters.ugf * 1e-6,
         "f135_mhz": parameters.f_135 * 1e-6,
         "pm_deg": loop["pm"],
+        "shape_poles": shape["order"],
+        "shape_fit_err_pct": shape["fit_error"] * 100,
         "slew_v_per_us": parameters.slew * 1e-6,
         "r_switch_ohm": parameters.r_switch,
         "noise_nv": parameters.noise_white * 1e9,
@@ -206,6 +258,9 @@ def measure(folder, header, netlist, temperature):
         "vocm_err_mv": operating["cm_error"] * 1e3,
         "idd_ota_ma": operating["idd_ota"] * 1e3,
     })
+    pair = doublet(shape, parameters.ugf)
+    if pair is not None:
+        figures["doublet_pole_mhz"], figures["doublet_zero_mhz"] = pair[0] * 1e-6, pair[1] * 1e-6
     return figures
 
 

@@ -17,11 +17,11 @@ sys.path.insert(0, str(CASES))
 
 from giecol import model_bench
 from giecol.measure import MeasureError, worst_corner
-from giecol.model import (Design, Parameters, closed_loop_gain, feedback_factor, fit_noise, integrated_noise,
-                          ktc_noise_estimate, model_settling_time, noise_band, ota_poles, record_snr,
-                          row_snr, row_waveforms, sample_error, snr_limit)
+from giecol.model import (Design, Parameters, closed_loop_gain, feedback_factor, fit_noise, fitted_shape,
+                          integrated_noise, ktc_noise_estimate, model_settling_time, noise_band, ota_poles,
+                          record_snr, row_snr, row_waveforms, sample_error, snr_limit)
 from giecol.rawfile import RawFileError
-from make_cases import MODEL_LOOP, MODEL_NOISE, MODEL_OP, MODEL_SLEW, MODEL_SWITCH, two_pole
+from make_cases import MODEL_DOUBLET, MODEL_LOOP, MODEL_NOISE, MODEL_OP, MODEL_SLEW, MODEL_SWITCH, two_pole
 
 # A design with no input RC, and a loop that is a single pole unless a test adds more
 NO_SOURCE = Design(r_source=0.0)
@@ -99,6 +99,53 @@ def test_ota_poles_of_a_two_pole_loop():
     pa, p2 = ota_poles(NO_SOURCE, parameters)
     assert pa == pytest.approx(f1, rel=1e-6)
     assert p2 == pytest.approx(f2, rel=1e-6)
+
+
+def doublet_reference(design, parameters, t):
+    """Output of the linear loop A0 beta (1 + s/wz) / ((1 + s/wa)(1 + s/wp)) by scipy's own LTI solver."""
+    from scipy.signal import lsim
+
+    beta = feedback_factor(design, parameters.c_par)
+    wa, wz = 2 * math.pi * parameters.dominant_pole, -2 * math.pi * parameters.zeros[0]
+    wp = -2 * math.pi * parameters.poles[0]
+    loop_num = parameters.a0 * beta * np.array([1 / wz, 1])
+    loop_den = np.polymul([1 / wa, 1], [1 / wp, 1])
+    gain = design.c_in / design.c_f
+    source = design.pixel_step * np.clip(t / design.edge + 0.5, 0, 1)
+    _, output, _ = lsim((gain * loop_num, np.polyadd(loop_den, loop_num)), source, t - t[0])
+    return design.dark + output
+
+
+@pytest.mark.parametrize("pole, zero", [(2e6, 2.2e6), (2.2e6, 2e6)])
+def test_doublet_leaves_a_slow_tail_of_known_sign_and_size(pole, zero):
+    # unity gain near 10 MHz, doublet 10 % apart at 2 MHz
+    parameters = replace(SINGLE_POLE, a0=1e4, dominant_pole=6.3e3, zeros=(-zero,), poles=(-pole,))
+    t, _, output = row_waveforms(NO_SOURCE, parameters)
+    reference = doublet_reference(NO_SOURCE, parameters, t)
+    final = NO_SOURCE.dark + closed_loop_gain(NO_SOURCE, parameters) * NO_SOURCE.pixel_step
+    times = (200e-9, 300e-9)
+    tails = [np.interp(time, t, output) - final for time in times]
+    for time, tail in zip(times, tails):
+        assert tail == pytest.approx(np.interp(time, t, reference) - final, rel=0.02)
+
+    # overshoot when the pole is below the zero, decaying at the slow root of
+    # s^2/wp + s (1 + wu/wz) + wu, which lies near the zero
+    assert math.copysign(1, tails[0]) == math.copysign(1, zero - pole)
+    wu = 2 * math.pi * parameters.a0 * feedback_factor(NO_SOURCE, parameters.c_par) * parameters.dominant_pole
+    slow = max(np.roots([1 / (2 * math.pi * pole), 1 + wu / (2 * math.pi * zero), wu]).real)
+    assert tails[1] / tails[0] == pytest.approx(math.exp(slow * 100e-9), rel=0.05)
+
+
+def test_doublet_slows_the_settling():
+    plain = replace(SINGLE_POLE, a0=1e4, dominant_pole=6.3e3, zeros=(-20e6,), poles=(-20e6,))
+    slow = replace(plain, zeros=(-2.2e6,), poles=(-2e6,))
+    assert model_settling_time(NO_SOURCE, slow) > 1.5 * model_settling_time(NO_SOURCE, plain)
+
+
+@pytest.mark.parametrize("zeros, poles", [((), (1e6,)), ((-1e6, -2e6), (-3e6,)), ((), ())])
+def test_unusable_fitted_shape_fails(zeros, poles):
+    with pytest.raises(MeasureError):
+        fitted_shape(replace(SINGLE_POLE, dominant_pole=1e4, zeros=zeros, poles=poles))
 
 
 def test_loop_that_cannot_reach_unity_fails():
@@ -191,6 +238,29 @@ def test_read_loop():
 def test_loop_without_a_second_pole_fails():
     with pytest.raises(MeasureError, match="-135"):
         model_bench.read_loop(CASES / "model_loop_single_pole.raw", Design())
+
+
+def test_read_shape_finds_the_doublet():
+    design = Design()
+    parameters = replace(SINGLE_POLE, c_par=MODEL_DOUBLET["c_par"], r_switch=MODEL_DOUBLET["r_switch"], ugf=20e6)
+    shape = model_bench.read_shape(CASES / "model_loop_doublet.raw", design, parameters)
+    assert shape["order"] == 3
+    assert shape["dominant_pole"] == pytest.approx(MODEL_DOUBLET["dominant"], rel=1e-3)
+    pole, zero = model_bench.doublet(shape, parameters.ugf)
+    assert pole == pytest.approx(MODEL_DOUBLET["pole"], rel=1e-3)
+    assert zero == pytest.approx(MODEL_DOUBLET["zero"], rel=1e-3)
+    assert sorted(-p.real for p in shape["poles"]) == pytest.approx([MODEL_DOUBLET["pole"], MODEL_DOUBLET["second"]], rel=1e-3)
+
+
+def test_read_shape_of_an_unstable_ota_fails():
+    parameters = replace(SINGLE_POLE, c_par=MODEL_DOUBLET["c_par"], r_switch=MODEL_DOUBLET["r_switch"], ugf=20e6)
+    with pytest.raises(MeasureError, match="right-half-plane"):
+        model_bench.read_shape(CASES / "model_loop_unstable.raw", Design(), parameters)
+
+
+def test_no_doublet_below_the_unity_gain_frequency():
+    shape = {"zeros": (-300e6 + 0j,), "poles": (-40e6 + 30e6j, -40e6 - 30e6j)}
+    assert model_bench.doublet(shape, 20e6) is None
 
 
 def test_read_noise():

@@ -217,6 +217,8 @@ MODEL_NOISE = {"white": 8e-9, "corner": 400e3}
 MODEL_SLEW = 40e6  # V/s, differential
 MODEL_SWITCH = {"resistance": 20.0, "capacitance": 1e-12}
 MODEL_OP = {"outp": 0.41, "outn": 0.40}
+MODEL_DOUBLET = {"a0": 3000.0, "dominant": 50e3, "pole": 3e6, "zero": 3.2e6, "second": 60e6,
+                 "c_par": 1.5e-12, "r_switch": 25.0}
 
 
 def model_loop_plot():
@@ -227,6 +229,25 @@ def model_loop_plot():
         ("frequency", "frequency", f + 0j),
         ("t_dm", "notype", loop),
         ("a_ol", "notype", loop / beta),
+        ("beta", "notype", beta),
+    ])
+
+
+def model_doublet_loop_plot(unstable=False):
+    """Loop gain of an OTA with a slow doublet behind the design's own feedback network."""
+    f = np.logspace(3, 9, 121)
+    s = 1j * f
+    shape = MODEL_DOUBLET
+    ota = shape["a0"] / (1 + s / shape["dominant"]) * (1 + s / shape["zero"]) / (1 + s / shape["pole"]) / (1 + s / shape["second"])
+    if unstable:
+        ota = shape["a0"] / ((1 + s / shape["dominant"]) * (1 - s / shape["pole"]))
+    resistance = 2e3 + shape["r_switch"]
+    c_in = 4e-12 / (1 + 2j * np.pi * f * resistance * 4e-12)
+    beta = 1e-12 / (1e-12 + 0.3125e-12 + shape["c_par"] + c_in)
+    return ("AC Analysis", [
+        ("frequency", "frequency", f + 0j),
+        ("t_dm", "notype", ota * beta),
+        ("a_ol", "notype", ota + 0j),
         ("beta", "notype", beta),
     ])
 
@@ -297,6 +318,8 @@ def main():
     write_raw(HERE / "two_plots.raw", [noise_plot(), short_ac_plot()])
     write_raw(HERE / "model_loop.raw", [model_loop_plot()])
     write_raw(HERE / "model_loop_single_pole.raw", [model_single_pole_loop_plot()])
+    write_raw(HERE / "model_loop_doublet.raw", [model_doublet_loop_plot()])
+    write_raw(HERE / "model_loop_unstable.raw", [model_doublet_loop_plot(unstable=True)])
     write_raw(HERE / "model_noise.raw", [model_noise_plot()])
     write_raw(HERE / "model_switch.raw", [model_switch_plot()])
     write_raw(HERE / "model_slew.raw", [model_slew_plot()])
