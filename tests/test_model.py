@@ -258,6 +258,14 @@ def test_read_shape_of_an_unstable_ota_fails():
         model_bench.read_shape(CASES / "model_loop_unstable.raw", Design(), parameters)
 
 
+@pytest.mark.parametrize("flip", [False, True])
+def test_doublet_is_the_closest_real_pair(flip):
+    zeros, poles = [-3.2e6 + 0j, -8e6 + 0j], [-3e6 + 0j, -12e6 + 0j, -50e6 + 40e6j, -50e6 - 40e6j]
+    if flip:
+        zeros, poles = zeros[::-1], poles[::-1]
+    assert model_bench.doublet({"zeros": tuple(zeros), "poles": tuple(poles)}, 20e6) == (3e6, 3.2e6)
+
+
 def test_no_doublet_below_the_unity_gain_frequency():
     shape = {"zeros": (-300e6 + 0j,), "poles": (-40e6 + 30e6j, -40e6 - 30e6j)}
     assert model_bench.doublet(shape, 20e6) is None
