@@ -2,7 +2,7 @@ CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
 BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch model logic flow
 
-.PHONY: test pytest signoff table pending layout rules pictures crossings ctrl ctrl-check $(BENCHES)
+.PHONY: test pytest signoff table pending layout rules pictures datasheet crossings ctrl ctrl-check $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
 test: pytest layout rules ctrl-check signoff
@@ -71,6 +71,11 @@ pictures: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds scripts/layout_picture.py
 	$(KLAYOUT_PYTHON) scripts/layout_picture.py $< $@
+
+# DATASHEET
+# Curves and the electrical table from the last whole signoff run of signoff/giecol.toml
+datasheet: pictures
+	python3 scripts/datasheet.py --run build/signoff/giecol --out doc
 
 # CROSSINGS, ONCE OUTSIDE CI
 crossings:

@@ -30,7 +30,9 @@ rbleedn cinn bleedn 1k ac=1e12 noisy=0
 vswingp bleedp outn dc 0
 vswingn bleedn outp dc 0
 .nodeset v(xctrl.mode_0)=0 v(xctrl.xmode_0_dff_p.net5)=0 v(xctrl.xmode_0_dff_p.net2)={vdd} v(xctrl.xmode_0_dff_p.net1)={vdd}
++ v(xctrl.xmode_0_dff_p.net4)=0 v(xctrl.xmode_0_dff_p.net6)={vdd} v(xctrl.xmode_0_dff_p.db)={vdd} v(xctrl.xmode_0_dff_p.clkneg)={vdd} v(xctrl.xmode_0_dff_p.clkpos)=0
 + v(xctrl.mode_1)=0 v(xctrl.xmode_1_dff_p.net5)=0 v(xctrl.xmode_1_dff_p.net2)={vdd} v(xctrl.xmode_1_dff_p.net1)={vdd}
++ v(xctrl.xmode_1_dff_p.net4)=0 v(xctrl.xmode_1_dff_p.net6)={vdd} v(xctrl.xmode_1_dff_p.db)={vdd} v(xctrl.xmode_1_dff_p.clkneg)={vdd} v(xctrl.xmode_1_dff_p.clkpos)=0
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * INPUT-SHORT MODE
@@ -51,7 +53,9 @@ rbleedn_s cinn_s bleedn_s 1k ac=1e12 noisy=0
 vswingp_s bleedp_s outn_s dc 0
 vswingn_s bleedn_s outp_s dc 0
 .nodeset v(xctrl_s.mode_0)={vdd} v(xctrl_s.xmode_0_dff_p.net5)={vdd} v(xctrl_s.xmode_0_dff_p.net2)=0 v(xctrl_s.xmode_0_dff_p.net1)=0
++ v(xctrl_s.xmode_0_dff_p.net4)={vdd} v(xctrl_s.xmode_0_dff_p.net6)=0 v(xctrl_s.xmode_0_dff_p.db)=0 v(xctrl_s.xmode_0_dff_p.clkneg)={vdd} v(xctrl_s.xmode_0_dff_p.clkpos)=0
 + v(xctrl_s.mode_1)=0 v(xctrl_s.xmode_1_dff_p.net5)=0 v(xctrl_s.xmode_1_dff_p.net2)={vdd} v(xctrl_s.xmode_1_dff_p.net1)={vdd}
++ v(xctrl_s.xmode_1_dff_p.net4)=0 v(xctrl_s.xmode_1_dff_p.net6)={vdd} v(xctrl_s.xmode_1_dff_p.db)={vdd} v(xctrl_s.xmode_1_dff_p.clkneg)={vdd} v(xctrl_s.xmode_1_dff_p.clkpos)=0
 .nodeset v(outp_s)=0.4 v(outn_s)=0.4 v(cinp_s)=0.4 v(cinn_s)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
