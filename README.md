@@ -47,7 +47,7 @@ The blocks are one SPICE subcircuit each under `ip/`, and the top level `ip/giec
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of commit 0530df6 on 25 December 2026, on the design redesigned for noise with the core drawn. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. The run ended with every miss on the pending list.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of commit ae569bd on 25 December 2026. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. giecol_ctrl is the cell netlist of the flow's routed design. The run took 13.6 minutes on 8 cores and ended with every miss on the pending list. The datasheet (doc/datasheet.md) carries the minimum, typical and maximum of the same run. Both tables are read from that run's `build/signoff/giecol/spec/values.csv`: this one is typed from it, and `make datasheet` writes the datasheet's table and curves from it, so after a new whole run both must be rebuilt.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -55,23 +55,27 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | noise at 100 kHz | at most 15 nV/rtHz | 20.5 nV/rtHz | ff_hot | noise | extracted core | missed |
 | phase margin | at least 60 deg | 89.6 deg | ff_hot | loop | extracted core | met |
 | output common mode | at most 20 mV | 19.4 mV | fs_cold | row | extracted core | met |
-| output offset, sigma | at most 3 mV | 0.53 mV | tt, 30 samples | offset | extracted core | met |
+| output offset, sigma | at most 3 mV | 0.56 mV | tt, 30 samples | offset | extracted core | met |
 | supply current | at most 1.0 mA | 0.887 mA | tt | row | extracted core | met |
-| bus against output offset | at most 1 mV | 0.77 mV | tt, sample 19 | offset | extracted core | met |
+| bus against output offset | at most 1 mV | 0.73 mV | tt, sample 19 | offset | extracted core | met |
 | open-loop gain (stretch) | at least 66 dB | 51.9 dB | sf_hot | loop | extracted core | missed |
-| supply rejection (stretch) | at least 50 dB | 69.5 dB | tt, sample 9 | psrr | extracted core | met |
+| supply rejection (stretch) | at least 50 dB | 71.3 dB | tt, sample 19 | psrr | extracted core | met |
 | function at tt | gain 3.96 to 4.02 | 3.964 | tt | row | extracted core | met |
 | function at every corner | gain 3.92 to 4.04 | 3.950 | sf_hot | row | extracted core | met |
 | gain margin | at least 10 dB | 17.3 dB | ss_cold | loop | extracted core | met |
 | reset-phase margin | at least 45 deg | 76.6 deg | ff_hot | loop | extracted core | met |
 | CM loop phase margin | at least 45 deg | 50.9 deg | ff_hot | loop | extracted core | met |
-| start-up | at most 10 us | 0.28 us | fs_cold | startup | extracted core | met |
-| OTA phase margin, drawn cell | at least 60 deg | 89.5 deg | ff_hot | ota_loop | extracted OTA | met |
+| start-up | at most 10 us | 0.28 us | ss_cold | startup | extracted core | met |
+| model against transistor settling | at most 15 % | 3.5 % | tt | model | model, extracted core | met |
+| logic testbench failures | 0 | 0 | once | logic | RTL in Icarus | met |
+| outputs unknown after the first reset | 0 | 0 | once | logic | RTL in Icarus | met |
+| routing and DRC violations | 0 | 0 | once | flow | OpenROAD flow | met |
+| worst slack, slow Liberty corner | at least 0 ns | 1.64 ns | once | flow | OpenROAD flow | met |
+| worst slack, fast Liberty corner | at least 0 ns | 1.85 ns | once | flow | OpenROAD flow | met |
+| OTA phase margin, drawn cell | at least 60 deg | 89.6 deg | ff_hot | ota_loop | extracted OTA | met |
 | CMFB phase margin, drawn cell | at least 45 deg | 53.0 deg | ff_hot | cmfb_loop | extracted CMFB | met |
-| model settling | at most 15 % | | | model | | not built |
-| logic bench, reset test, routing, slack | | | | logic, flow | | not built |
 
-The mismatch figures moved by a few percent between clean-clone runs of the same design (over four runs, offset sigma 0.50 to 0.56 mV, bus agreement 0.73 to 0.77 mV, supply rejection 69.5 to 70.1 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either.
+The mismatch figures move by a few percent between clean-clone runs of the same design (over five runs, the last of them with the flow's control netlist: offset sigma 0.50 to 0.56 mV, bus agreement 0.73 to 0.77 mV, supply rejection 69.5 to 71.3 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
 
 The project's own rows from the same run:
 
@@ -85,14 +89,19 @@ The project's own rows from the same run:
 | PMOS source-to-well forward bias | at most 300 mV | 297.7 mV | ss_cold | dcop | extracted core | met |
 | tail VSD - VSDSAT | at least 0 mV | 140 mV | ss_cold | dcop | extracted core | met |
 | phase margin, input-short | at least 60 deg | 83.0 deg | ff_hot | loop | extracted core | met |
-| bus move at a pixel step, input-short | at most 1 mV | 0.048 mV | tt, sample 18 | offset | extracted core | met |
+| bus move at a pixel step, input-short | at most 1 mV | 0.049 mV | tt, sample 18 | offset | extracted core | met |
 | bus against vbp, bias-observe | at most 20 mV | 0.86 mV | ss_cold | biasobs | extracted core | met |
 | bus against VD, bias-observe | at most 30 mV | 4.6 mV | ss_cold | biasobs | extracted core | met |
-| vbp kick through mode changes | at most 5 mV | 2.85 mV | ss_cold | biasobs | extracted core | met |
+| vbp kick through mode changes | at most 5 mV | 2.70 mV | ss_cold | biasobs | extracted core | met |
 | reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | schematic | met |
 | summing-node leakage | at most 80 pA | 45.7 pA | ff_hot | switch | schematic | met |
+| model settling time | at most 250 ns | 167.5 ns | fs_cold | model | model | met |
+| model row-sample error at 250 ns | -2 to 1 % | -1.15 % | ff_hot | model | model | met |
+| model SNR over 4096 samples | at least 60.72 dB | 65.1 dB | sf_hot | model | model | met |
 
-The planted faults are caught: the reset switch's gates swapped fails the function row at tt, and in each drawn cell a wiring slip in its layout script fails LVS. The crossings outside the five corners are in doc/crossings.md, made by `make crossings`.
+The model (`giecol/model.py`) predicts the row sample from A0, the loop's measured shape with its pole-zero doublet, the slew rate, the input RC, the fitted noise density, the offset and the common-mode error, each read by the `model` bench from block simulations at the corner. It follows the transistor row within 4 % at every corner (note on the model). Its SNR integrates the density from 289 kHz to 7.6 MHz, and the row's minimum is what the same model gives for a flat 15 nV/rtHz, so the SNR row passes where the 100 kHz noise row misses: the density at 100 kHz is mostly flicker and the band is mostly white floor. kT/C of the reset is only estimated and printed apart.
+
+Four planted faults are caught. The reset switch's gates swapped fails the function row at tt. The summing nodes' wire load typed in pF instead of fF fails the model's row-sample error. In each drawn cell a wiring slip in its layout script fails LVS. In the RTL, the input-short and bias-observe codes swapped in the decode fail the logic testbench. The crossings outside the five corners are in doc/crossings.md, made by `make crossings`.
 
 ## Quick start
 
@@ -102,7 +111,8 @@ The planted faults are caught: the reset switch's gates swapped fails the functi
     make ctrl       # the OpenROAD flow on giecol_ctrl in build/flow, then ip/giecol_ctrl.sp from its netlist
     make crossings  # each block's shortest bench at the crossings, once outside CI, into doc/crossings.md
     make pictures   # doc/giecol_ota.png and doc/giecol_cmfb.png from the built GDS
+    make datasheet  # the layout pictures, the datasheet's curves and its electrical table, from the last whole signoff run
 
 `make row CORNER=sf_hot` (and likewise for every bench) runs one bench at one corner.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, Yosys, Magic and Netgen, the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, pytest and KLayout's Python module (`klayout`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, Yosys, Magic and Netgen, the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with numpy, scipy, matplotlib, pytest and KLayout's Python module (`klayout`). The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list in `signoff/pending`, which CI prints.
