@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .dcop import BenchError, simulate
+from .dcop import BenchError, _environment, simulate
 from .measure import MeasureError, crossings, fit_rational, loop_margins, settling_time, step_edge
 from .model import Design, Parameters, feedback_network, fit_noise, predict, snr_limit
 from .netlist import NetlistError
@@ -203,13 +203,6 @@ def read_row(path):
     source = raw.vector("v(sp)") - raw.vector("v(sn)")
     output = raw.vector("v(outp)") - raw.vector("v(outn)")
     return settling_time(t, output, step_edge(t, source), band_frac=1e-3, final_window=100e-9)
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def measure(folder, header, netlist, temperature):
