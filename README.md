@@ -75,7 +75,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | OTA phase margin, drawn cell | at least 60 deg | 89.6 deg | ff_hot | ota_loop | extracted OTA | met |
 | CMFB phase margin, drawn cell | at least 45 deg | 53.0 deg | ff_hot | cmfb_loop | extracted CMFB | met |
 
-The mismatch figures move by a few percent between clean-clone runs of the same design (over five runs, the last of them with the flow's control netlist: offset sigma 0.50 to 0.56 mV, bus agreement 0.73 to 0.77 mV, supply rejection 69.5 to 71.3 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
+The mismatch figures move by a few percent between clean-clone runs of the same design (over six runs, the last two with the flow's control netlist: offset sigma 0.50 to 0.56 mV, bus agreement 0.73 to 0.77 mV, supply rejection 69.5 to 71.3 dB), although the samples' seeds are fixed; we have not traced why. Noise on the schematic reads 22.5 nV/rtHz at ff_hot against 20.5 on the extraction; the note on input-referred noise records the three attempts, the per-device split and the difference between the two netlists. Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 38533 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
 
 The project's own rows from the same run:
 
