@@ -1,6 +1,5 @@
 import math
 import os
-import stat
 import subprocess
 import sys
 import tomllib
@@ -21,6 +20,7 @@ from giecol.model import (Design, Parameters, closed_loop_gain, feedback_factor,
                           integrated_noise, ktc_noise_estimate, model_settling_time, noise_band, ota_poles,
                           record_snr, row_snr, row_waveforms, sample_error, snr_limit)
 from giecol.rawfile import RawFileError
+from test_dcop import fake_ngspice
 from make_cases import MODEL_DOUBLET, MODEL_LOOP, MODEL_NOISE, MODEL_OP, MODEL_SLEW, MODEL_SWITCH, two_pole
 
 # A design with no input RC, and a loop that is a single pole unless a test adds more
@@ -345,15 +345,6 @@ def test_bad_template_fails(template):
 
 
 # COMMAND
-def fake_ngspice(folder, body):
-    tools = folder / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return tools
-
-
 def command(tmp_path, tools, temperature="27"):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP=temperature,

@@ -221,16 +221,19 @@ MODEL_DOUBLET = {"a0": 3000.0, "dominant": 50e3, "pole": 3e6, "zero": 3.2e6, "se
                  "c_par": 1.5e-12, "r_switch": 25.0}
 
 
-def model_loop_plot():
-    f = np.logspace(3, 9, 121)
-    loop = two_pole(f, MODEL_LOOP["t0"], MODEL_LOOP["f1"], MODEL_LOOP["f2"])
-    beta = np.full_like(f, MODEL_LOOP["beta"]) + 0j
+def _model_loop_vectors(f, loop, beta):
     return ("AC Analysis", [
         ("frequency", "frequency", f + 0j),
         ("t_dm", "notype", loop),
         ("a_ol", "notype", loop / beta),
         ("beta", "notype", beta),
     ])
+
+
+def model_loop_plot():
+    f = np.logspace(3, 9, 121)
+    loop = two_pole(f, MODEL_LOOP["t0"], MODEL_LOOP["f1"], MODEL_LOOP["f2"])
+    return _model_loop_vectors(f, loop, np.full_like(f, MODEL_LOOP["beta"]) + 0j)
 
 
 def model_doublet_loop_plot(unstable=False):
@@ -255,13 +258,7 @@ def model_doublet_loop_plot(unstable=False):
 def model_single_pole_loop_plot():
     f = np.logspace(3, 9, 121)
     loop = MODEL_LOOP["t0"] / (1 + 1j * f / MODEL_LOOP["f1"])
-    beta = np.full_like(f, MODEL_LOOP["beta"]) + 0j
-    return ("AC Analysis", [
-        ("frequency", "frequency", f + 0j),
-        ("t_dm", "notype", loop),
-        ("a_ol", "notype", loop / beta),
-        ("beta", "notype", beta),
-    ])
+    return _model_loop_vectors(f, loop, np.full_like(f, MODEL_LOOP["beta"]) + 0j)
 
 
 def model_noise_plot():
