@@ -11,7 +11,7 @@ XMPB vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36
 
 * VBC
 XMNC vbc vnr vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=9u pd=9u $ 5 uA
-XRBC vdd vrbc vss rppd w=0.5u l=84u $ 44 kohm, the output source resistor's 0.22 V at 5 uA
+XRBC vdd vrbc vss rppd w=0.5u l=51.5u $ 27 kohm, puts vbc where the output source and its cascode share the headroom at sf_hot
 XMPBC vbc vbc vrbc vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ narrow long diode leaves the output sources about 0.1 V above VDSAT
 
 * REPLICAS

@@ -10,17 +10,18 @@ snap internal
 # instance for the pair, the mirror halves and the output sources, per side for the rest.
 set w_pair 8.0;  set l_pair 0.25; set n_pair 32   ;# eight instances, ABBA over BAAB
 set w_tail 4.0;  set l_tail 0.5;  set n_tail 168  ;# XMT
-set w_mir 10.0;  set l_mir 1.0;   set n_mir 6     ;# XM1x1, XM1x2, XM2x1, XM2x2
+set w_mir 7.0;   set l_mir 1.0;   set n_mir 6     ;# XM1x1, XM1x2, XM2x1, XM2x2
 set w_sh 5.0;    set l_sh 0.5;    set n_sh 400    ;# XM3x
-set w_co 5.0;    set l_co 0.35;   set n_co 96     ;# XM5x
+set w_co 5.0;    set l_co 0.35;   set n_co 384    ;# XM5x
 set w_cas 6.0;   set l_cas 2.0;   set n_cas 256   ;# XM4x
-set w_ms3 8.0;   set w_ms5 9.0;   set l_bias 2.0; set n_ms3 2; set n_ms5 4
+set w_ms3 8.0;   set w_ms5 9.0;   set l_bias 2.0; set n_ms3 2; set n_ms5 16
 set w_out 8.0;   set l_out 0.5;   set n_src 5; set n_casc 40   ;# XMOx1 to XMOx4, XMCx
-set w_res 2.0;   set l_res 9.6    ;# XRSx
+set w_res 2.0;   set l_res 7.2    ;# XRSx
 set cap_w 51.6   ;# XCXx
 
 # ROWS
 set sh_row 100   ;# shifter fingers a row
+set co_row 96    ;# companion fingers a row
 set cas_row 37   ;# cascode fingers a row
 set tail_row 84  ;# tail fingers a row
 set gap 4.0      ;# between the two sides of a mirrored band
@@ -38,7 +39,7 @@ set n_unit [expr {$n_casc / (2 * $n_src)}]
 set half [expr {max(
     (4 * $n_mir + 2) * [pitch $l_mir],
     $sh_row * [pitch $l_sh],
-    $n_co * [pitch $l_co],
+    $co_row * [pitch $l_co],
     $cas_row * [pitch $l_cas],
     (4 * $n_src + $n_casc) * [pitch $l_out] + 3.0 + $l_res + 1.0,
     $cap_w + 6.0) + $gap / 2.0}]
@@ -170,7 +171,7 @@ set yb [expr {$top + 0.6}]
 
 # SHIFTERS AND COMPANIONS
 # Wells on VD, gates on VD through the rail, so every gate drops to it. The
-# companions take the last row of their side's well.
+# companions take the last rows of their side's well.
 proc shifter_row {name w l n drain yb strap {xin 2.0}} {
     global axis trunk
     set contacts {vss}
@@ -202,15 +203,29 @@ while {$left > 0} {
 }
 # The companions start 1.5 um further out, so their strap's inner drop lands on
 # the tap strip clear of the trunk vias.
-set top [buses {vss vca/vcb} [pad_top $yb $w_co]]
-set xsh [expr {max($xsh, [shifter_row co $w_co $l_co $n_co vca $yb 1 [expr {$gap / 2.0 + 1.5}]])}]
-set yb $top
+set left $n_co
+set row 0
+while {$left > 0} {
+    set n [expr {min($left, $co_row)}]
+    set top [buses {vss vca/vcb} [pad_top $yb $w_co]]
+    set xsh [expr {max($xsh, [shifter_row co$row $w_co $l_co $n vca $yb 1 [expr {$gap / 2.0 + 1.5}]])}]
+    set yb $top
+    incr left -$n
+    incr row
+}
 well [expr {$axis - $xsh - 1.6}] [expr {$ysh - 0.4}] [expr {$trunk(vda) + 0.7}] [expr {$yb - 1.8}]
 well [expr {$trunk(vdb) - 0.7}] [expr {$ysh - 0.4}] [expr {$axis + $xsh + 1.6}] [expr {$yb - 1.8}]
 set ycap [expr {($ysh + $yb) / 2.0}]
 set yb [expr {$yb + 0.6}]
 
 # TAIL AND BIAS SOURCES
+# Contacts of n fingers that alternate between a and b, starting and ending on a
+proc alternate {a b n} {
+    set contacts {}
+    for {set f 0} {$f <= $n} {incr f} {lappend contacts [expr {$f % 2 ? $b : $a}]}
+    return $contacts
+}
+
 # The tail in rows of tail_row fingers with a dummy at each end, the bias sources beside the first
 set ytail $yb
 set left $n_tail
@@ -234,9 +249,9 @@ while {$left > 0} {
     mos tail$left sg13_lv_pmos $w_tail $l_tail $contacts $gates [expr {$axis - $width / 2.0}] $yb vdd
     set xin [expr {$width / 2.0}]
     if {$left == $n_tail} {
-        set xin [pair_of ms3 sg13_lv_pmos $w_ms3 $l_bias [lrange {vdd vga vdd vga vdd vga vdd vga} 0 $n_ms3] \
+        set xin [pair_of ms3 sg13_lv_pmos $w_ms3 $l_bias [alternate vdd vga $n_ms3] \
             [lrepeat $n_ms3 vbp] [expr {$xin + 2.0}] $yb vdd]
-        set xin [pair_of ms5 sg13_lv_pmos $w_ms5 $l_bias [lrange {vdd vca vdd vca vdd vca vdd vca} 0 $n_ms5] \
+        set xin [pair_of ms5 sg13_lv_pmos $w_ms5 $l_bias [alternate vdd vca $n_ms5] \
             [lrepeat $n_ms5 vbp] [expr {$xin + 2.0}] $yb vdd]
     }
     set xwell [expr {max($xwell, $xin)}]
