@@ -5,7 +5,7 @@ BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch model l
 .PHONY: test pytest signoff table pending layout rules pictures datasheet crossings ctrl ctrl-check $(BENCHES)
 
 # EVERY TEST, AS CI RUNS IT
-test: pytest layout rules ctrl-check signoff
+test: layout pytest rules ctrl-check signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -60,12 +60,14 @@ build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/extblock.py
 rules: layout
 	python3 -m giecol.layout_rules $(DRAWN:%=build/layout/%.gds)
 
-# The netlist that the benches simulate: Magic's extraction with its parallel fingers merged
-build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge.py ip/%.sp
+# The netlist that the benches simulate: Magic's extraction with its parallel fingers
+# merged, and each n-well's junction to the substrate, which Magic leaves out
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/wells.py layout/merge.py ip/%.sp
 	rm -rf build/layout/$*.ext
 	mkdir -p build/layout/$*.ext
 	cd build/layout/$*.ext && CELL=$* $(MAGIC) ../../../layout/extract.tcl < /dev/null > extract.log 2>&1 || { tail -n 20 extract.log; exit 1; }
-	python3 layout/merge.py build/layout/$*.ext/flat.spice ip/$*.sp $* $@
+	$(KLAYOUT_PYTHON) layout/wells.py build/layout/$*.gds build/layout/$*.ext/wells.txt
+	python3 layout/merge.py build/layout/$*.ext/flat.spice ip/$*.sp $* build/layout/$*.ext/wells.txt $@
 
 pictures: $(DRAWN:%=doc/%.png)
 

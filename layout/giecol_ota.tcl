@@ -252,10 +252,12 @@ well [expr {$axis - $xwell - 1.2}] [expr {$ytail - 0.4}] [expr {$axis + $xwell +
 set yb [expr {$yb + 0.6}]
 
 # INPUT PAIR
-# Each instance in two-finger units on a shared vsp source, a dummy at each end of each row
+# Each instance in two-finger units on a shared vsp source, a dummy at each end of each row.
+# The second row's buses take side B's nets where the first has side A's, so the couplings
+# of each summing node to the other side's drain add up the same over the two rows.
 set ypair $yb
-foreach row {1 2} order {{A1 B1 B2 A2} {B3 A3 A4 B4}} {
-    set top [buses {cinp cinn vda vdb} [pad_top $yb $w_pair]]
+foreach row {1 2} order {{A1 B1 B2 A2} {B3 A3 A4 B4}} nets {{cinp cinn vda vdb} {cinn cinp vdb vda}} {
+    set top [buses $nets [pad_top $yb $w_pair]]
     set contacts {vsp vsp}
     set gates {vsp}
     foreach inst $order {

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from collections import defaultdict
@@ -8,6 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from giecol.netlist import NetlistError, logical_lines, read_subcircuits
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+SUBSTRATE = "vss"
+
+# N-well to substrate junction at zero bias, from the kit's ngspice diodes.lib, subcircuit
+# ddnwpsub (the n-type region of an isolation box to the p-substrate) with xd = 0: area cj
+# of doutcaparea_mod, its cjsw on the perimeter, and doutcapcorner_mod's cjsw on 14.4 um.
+WELL_AREA_CAP = 70.13e-18        # F/um2
+WELL_PERIMETER_CAP = 471.3008e-18  # F/um
+WELL_CORNER_CAP = 389.8354e-18 * 14.4  # F
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 
@@ -35,9 +44,15 @@ def split_device(line):
     return plain[0], plain[1:-1], plain[-1].lower(), params
 
 
+# Keys are plain tuples of strings and integers. Their order must never come from a
+# hash, because the kit's mismatch draws go to devices in netlist order.
 def mos_key(model, nets, params):
     drain, gate, source, body = nets
-    return (model, round(params["l"] * 1e9), gate, body, frozenset((drain, source)))
+    return (model, round(params["l"] * 1e9), gate, body, tuple(sorted((drain, source))))
+
+
+def passive_key(model, nets):
+    return (model, tuple(sorted(nets[:2])))
 
 
 def read_extraction(path):
@@ -64,20 +79,46 @@ def read_extraction(path):
 
 
 def read_schematic(path, cell):
-    """Instance names of the schematic by connection key, in their order."""
+    """Instance names of the schematic by connection key, and all names in their order."""
     cells = read_subcircuits(Path(path).read_text())
     if cell not in cells:
         raise NetlistError(f"{path} has no subcircuit {cell}")
     ports, lines = cells[cell]
     names = defaultdict(list)
+    order = []
     for line in lines:
         name, nets, model, params = split_device(line)
         nets = [net.lower() for net in nets]
         if model in MOS:
             names[mos_key(model, nets, params)].append((name, nets))
         else:
-            names[(model, frozenset(nets[:2]))].append((name, nets))
-    return ports, names
+            names[passive_key(model, nets)].append((name, nets))
+        order.append(name.lower())
+    return ports, names, order
+
+
+def read_wells(path):
+    """(net, area in um2, perimeter in um) of each n-well, as layout/wells.py writes them."""
+    wells = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 5:
+            raise NetlistError(f"well line garbled: '{line[:60]}'")
+        try:
+            area, perimeter = float(words[1]), float(words[2])
+        except ValueError:
+            raise NetlistError(f"well line garbled: '{line[:60]}'") from None
+        if not (area > 0 and perimeter > 0):
+            raise NetlistError(f"well without area or perimeter: '{line[:60]}'")
+        wells.append((words[0].lower(), area, perimeter))
+    return wells
+
+
+def well_capacitance(area, perimeter):
+    """Farads of an n-well of area um2 and perimeter um to the substrate, at zero bias."""
+    return area * WELL_AREA_CAP + perimeter * WELL_PERIMETER_CAP + WELL_CORNER_CAP
 
 
 def merge(devices):
@@ -104,21 +145,21 @@ def mos_line(name, nets, model, l, w, ng, area, perimeter):
     drain, gate, source, body = nets
     return (f"{name} {drain} {gate} {source} {body} {model} w={w * 1e6:.6g}u l={l * 1e6:.6g}u ng={ng}"
             f" ad={area[0] * 1e12:.6g}p as={area[1] * 1e12:.6g}p pd={perimeter[0] * 1e6:.6g}u"
-            f" ps={perimeter[1] * 1e6:.6g}u pre_layout=0")
+            f" ps={perimeter[1] * 1e6:.6g}u")
 
 
-def write_netlist(extraction, schematic, cell, output):
+def write_netlist(extraction, schematic, cell, output, wells=None):
     devices, capacitors = read_extraction(extraction)
-    ports, names = read_schematic(schematic, cell)
+    ports, names, order = read_schematic(schematic, cell)
     groups, others = merge(devices)
-    lines = []
+    named = {}
+    spares = []
     used = set()
-    spare = 0
 
     # MOS
     # A group takes the names of the schematic's instances on the same nets and is
     # split evenly among them, so probes and mismatch draws follow the schematic.
-    for key in sorted(groups, key=str):
+    for key in sorted(groups):
         group = groups[key]
         model, l_nm = key[0], key[1]
         members = names.get(key[:5], [])
@@ -129,41 +170,57 @@ def write_netlist(extraction, schematic, cell, output):
                 drain, source = nets[0], nets[2]
                 area = [group["area"][drain] / count, group["area"][source] / count]
                 perimeter = [group["perimeter"][drain] / count, group["perimeter"][source] / count]
-                lines.append(mos_line(name, nets, model, l_nm * 1e-9, group["w"] / count,
-                                      group["ng"] // count, area, perimeter))
+                named[name.lower()] = mos_line(name, nets, model, l_nm * 1e-9, group["w"] / count,
+                                               group["ng"] // count, area, perimeter)
         else:
-            spare += 1
             nets = group["nets"]
             area = [group["area"][nets[0]], group["area"][nets[2]]]
             perimeter = [group["perimeter"][nets[0]], group["perimeter"][nets[2]]]
             if nets[0] == nets[2]:
                 area, perimeter = [area[0] / 2, area[0] / 2], [perimeter[0] / 2, perimeter[0] / 2]
-            lines.append(mos_line(f"XL{spare}", nets, model, l_nm * 1e-9, group["w"], group["ng"],
-                                  area, perimeter))
+            spares.append(mos_line("", nets, model, l_nm * 1e-9, group["w"], group["ng"], area, perimeter))
 
     # PASSIVES
-    for name, nets, model, params in others:
-        members = [member for member in names.get((model, frozenset(nets[:2])), [])
+    for name, nets, model, params in sorted(others, key=lambda device: (device[2], device[1], sorted(device[3].items()))):
+        members = [member for member in names.get(passive_key(model, nets), [])
                    if member[0].lower() not in used]
+        sizes = " ".join(f"{key}={params[key] * 1e6:.6g}u" for key in ("w", "l") if key in params)
+        text = f" {' '.join(nets)} {model} {sizes}"
         if members:
             name = members[0][0]
             used.add(name.lower())
+            named[name.lower()] = name + text
         else:
-            spare += 1
-            name = f"XL{spare}"
-        sizes = " ".join(f"{key}={params[key] * 1e6:.6g}u" for key in ("w", "l") if key in params)
-        lines.append(f"{name} {' '.join(nets)} {model} {sizes}")
+            spares.append(text)
+
+    # Named devices in the schematic's order, then the rest as numbered spares
+    lines = [named[name] for name in order if name in named]
+    lines += [f"XL{index}{text}" for index, text in enumerate(spares, 1)]
+
+    # N-WELLS
+    # Magic's capacitance-only extraction holds no well to substrate junction. Each
+    # well gets the junction's zero-bias capacitance, the largest it takes, because the
+    # sign-off's pex refuses the kit's diode subcircuit in this netlist.
+    device_nets = {net for line in lines for net in line.split()[1:5]}
+    wells = [well for well in wells or [] if well[0] != SUBSTRATE]
+    for index, (net, area, perimeter) in enumerate(wells, 1):
+        if net not in device_nets:
+            raise NetlistError(f"n-well on {net}, which no device of the layout has")
+        lines.append(f"CNW{index} {net} {SUBSTRATE} {well_capacitance(area, perimeter) * 1e15:.6g}f")
 
     # WIRING CAPACITANCE
+    # Magic writes its capacitors in a new order on every run, so each pair's sum is
+    # taken with fsum, which does not depend on the order.
     connected = {net for line in lines for net in line.split()[1:]}
-    summed = defaultdict(float)
+    parts = defaultdict(list)
     for a, b, farads in capacitors:
         a, b = a.lower(), b.lower()
         if a != b:
-            summed[tuple(sorted((a, b)))] += farads
+            parts[tuple(sorted((a, b)))].append(farads)
+    summed = {pair: math.fsum(values) for pair, values in sorted(parts.items())}
     floating = sorted({net for pair in summed for net in pair} - connected - set(ports))
-    lines += [f"C{index} {a} {b} {farads * 1e15:.6g}f" for index, ((a, b), farads) in enumerate(sorted(summed.items()))]
-    lines += [f"Rfloat{index} {net} vss 1e15" for index, net in enumerate(floating)]
+    lines += [f"C{index} {a} {b} {farads * 1e15:.6g}f" for index, ((a, b), farads) in enumerate(summed.items())]
+    lines += [f"Rfloat{index} {net} {SUBSTRATE} 1e15" for index, net in enumerate(floating)]
 
     missing = [port for port in ports if port not in connected]
     if missing:
@@ -175,14 +232,15 @@ def write_netlist(extraction, schematic, cell, output):
     text = "\n".join(" ".join(aliases.get(word, word) for word in line.split()) for line in lines)
     header = f"* {cell}: written by layout/merge.py from Magic's extraction, parallel fingers merged\n"
     Path(output).write_text(header + f".subckt {cell} {' '.join(ports)}\n{text}\n.ends {cell}\n")
-    return len(lines) - len(summed) - len(floating), len(summed)
+    return len(lines) - len(wells) - len(summed) - len(floating), len(summed)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: merge.py MAGIC_SPICE SCHEMATIC CELL OUTPUT")
+    if len(sys.argv) != 6:
+        sys.exit("usage: merge.py MAGIC_SPICE SCHEMATIC CELL WELLS OUTPUT")
     try:
-        count, caps = write_netlist(*sys.argv[1:])
+        extraction, schematic, cell, wells, output = sys.argv[1:]
+        count, caps = write_netlist(extraction, schematic, cell, output, read_wells(wells))
     except (NetlistError, OSError, KeyError) as error:
         sys.exit(f"merge.py: {error}")
-    print(f"{sys.argv[4]}: {count} devices, {caps} capacitors")
+    print(f"{output}: {count} devices, {caps} capacitors and the n-wells")
