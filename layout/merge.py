@@ -14,9 +14,10 @@ SUBSTRATE = "vss"
 # N-well to substrate junction at zero bias, from the kit's ngspice diodes.lib, subcircuit
 # ddnwpsub (the n-type region of an isolation box to the p-substrate) with xd = 0: area cj
 # of doutcaparea_mod, its cjsw on the perimeter, and doutcapcorner_mod's cjsw on 14.4 um.
-WELL_AREA_CAP = 70.13e-18        # F/um2
+WELL_AREA_CAP = 70.13e-18  # F/um2
 WELL_PERIMETER_CAP = 471.3008e-18  # F/um
 WELL_CORNER_CAP = 389.8354e-18 * 14.4  # F
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$", re.IGNORECASE)
 

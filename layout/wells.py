@@ -74,8 +74,8 @@ def measure_wells(path):
                           where.left * dbu, where.bottom * dbu))
 
     # Every piece of well must have been found on some net
-    drawn = db.Region(top.begin_shapes_rec(layout.find_layer(*NWELL))).merged() \
-        if layout.find_layer(*NWELL) is not None else db.Region()
+    index = layout.find_layer(*NWELL)
+    drawn = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
     if not (drawn ^ covered.merged()).is_empty():
         raise SystemExit(f"wells.py: n-well in {path} that no net holds")
     return sorted(wells)

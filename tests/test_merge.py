@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-from merge import write_netlist
+from merge import read_wells, well_capacitance, write_netlist
 from giecol.netlist import NetlistError
 
 SCHEMATIC = """.subckt cell vdd vss in out
@@ -115,9 +116,120 @@ def test_garbled_line_fails(tmp_path, rest):
 
 
 def test_missing_extraction_fails_loudly(tmp_path):
+    wells = tmp_path / "wells.txt"
+    wells.write_text(WELLS)
     result = subprocess.run([sys.executable, str(ROOT / "layout/merge.py"), str(tmp_path / "none.spice"),
-                             str(ROOT / "ip/giecol_ota.sp"), "giecol_ota", str(tmp_path / "out.spice")],
+                             str(ROOT / "ip/giecol_ota.sp"), "giecol_ota", str(wells), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "merge.py" in result.stderr
+    assert "merge.py" in result.stderr and "none.spice" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_missing_wells_fails_loudly(tmp_path):
+    flat, schematic = extraction(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "layout/merge.py"), str(flat), str(schematic), "cell",
+                             str(tmp_path / "none.txt"), str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "none.txt" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+# ORDER
+# Eight pairs of channel nets, each a group whose key held a frozenset before. Under
+# two hash seeds the old merge wrote these groups in two orders.
+def order_case(tmp_path):
+    nets = [f"n{index}" for index in range(8)]
+    schematic = ".subckt cell vdd vss g " + " ".join(nets) + "\n"
+    fingers = ""
+    for index, net in enumerate(nets):
+        schematic += f"XM{index} {net} g vss vss sg13_lv_nmos w=2u l=1u ng=2\n"
+        fingers += f"X{2 * index} {net} g vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=1u l=1u\n"
+        fingers += f"X{2 * index + 1} vss g {net} vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=1u l=1u\n"
+    fingers += "X99 vdd g vdd vdd sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=1u\n"
+    schematic += ".ends cell\n"
+    flat = tmp_path / "flat.spice"
+    flat.write_text(f".subckt flat vdd vss g {' '.join(nets)}\n{fingers}C0 n1 n0 1f\nC1 n0 n1 2f\n.ends\n")
+    (tmp_path / "cell.sp").write_text(schematic)
+    (tmp_path / "wells.txt").write_text("# net area_um2 perimeter_um x_um y_um\nvdd 10.0 14.0 0 0\n")
+    return flat
+
+
+def merge_with_hash_seed(tmp_path, seed):
+    output = tmp_path / f"seed{seed}.spice"
+    environment = dict(os.environ, PYTHONHASHSEED=str(seed))
+    subprocess.run([sys.executable, str(ROOT / "layout/merge.py"), str(tmp_path / "flat.spice"),
+                    str(tmp_path / "cell.sp"), "cell", str(tmp_path / "wells.txt"), str(output)],
+                   check=True, capture_output=True, env=environment)
+    return output.read_bytes()
+
+
+def test_output_does_not_follow_the_string_hash(tmp_path):
+    order_case(tmp_path)
+    first = merge_with_hash_seed(tmp_path, 1)
+    assert b"XM7 n7 g vss vss" in first
+    assert first == merge_with_hash_seed(tmp_path, 2)
+
+
+def test_named_devices_in_schematic_order_spares_last(tmp_path):
+    order_case(tmp_path)
+    lines = merge_with_hash_seed(tmp_path, 3).decode().splitlines()
+    names = [line.split()[0] for line in lines[2:-1]]
+    assert names[:9] == [f"XM{index}" for index in range(8)] + ["XL1"]
+    assert names[9] == "CNW1"
+
+
+# PRE_LAYOUT
+def test_no_mos_line_sets_pre_layout(tmp_path):
+    flat, schematic = extraction(tmp_path)
+    write_netlist(flat, schematic, "cell", tmp_path / "cell.spice", [("vdd", 10.0, 14.0)])
+    text = (tmp_path / "cell.spice").read_text()
+    mos = [line for line in text.splitlines() if "sg13_lv_" in line]
+    assert len(mos) == 4
+    assert not any("pre_layout" in line.lower() for line in mos)
+
+
+# N-WELLS
+WELLS = "# net area_um2 perimeter_um x_um y_um\nvdd 4036.15 270.4 2.4 107.02\nvss 5.0 9.0 0 0\n"
+
+
+def test_well_capacitance_is_the_kit_junction_at_zero_bias():
+    # ddnwpsub with ab=4036.15p pb=270.4u gave 416.109 fF at 0 V and 27 C in
+    # layout/decks/well_cap.sp
+    assert well_capacitance(4036.15, 270.4) == pytest.approx(416.109e-15, rel=1e-4)
+    assert well_capacitance(100.0, 0.0) - well_capacitance(0.0, 0.0) == pytest.approx(7.013e-15, rel=1e-6)
+    assert well_capacitance(0.0, 100.0) - well_capacitance(0.0, 0.0) == pytest.approx(47.13e-15, rel=1e-4)
+
+
+def test_kit_junction_data_as_used():
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
+    text = kit.read_text()
+    model = text[text.index(".subckt ddnwpsub"):text.index(".ends ddnwpsub")]
+    assert "doutcapcorner bn NWell doutcapcorner_mod area=1.0e-10 pj=mf*14.4" in model
+    assert "+cj=70.13e-18" in model
+    assert "cjsw='(471.3008-320.939*xds" in model
+    assert "cjsw='(389.8354-784.332*xds" in model
+
+
+def test_wells_become_capacitors_to_vss(tmp_path):
+    flat, schematic = extraction(tmp_path)
+    wells = tmp_path / "wells.txt"
+    wells.write_text(WELLS)
+    write_netlist(flat, schematic, "cell", tmp_path / "cell.spice", read_wells(wells))
+    found = devices(tmp_path / "cell.spice")
+    assert found["CNW1"][0] == ["vdd", "vss", "416.109f"]
+    assert not any(name.startswith("CNW") and nets[0] == "vss" for name, (nets, _) in found.items())
+
+
+def test_well_on_unknown_net_fails(tmp_path):
+    flat, schematic = extraction(tmp_path)
+    with pytest.raises(NetlistError, match="vnone"):
+        write_netlist(flat, schematic, "cell", tmp_path / "cell.spice", [("vnone", 10.0, 14.0)])
+
+
+@pytest.mark.parametrize("line", ["vdd 10.0 14.0 0", "vdd ten 14.0 0 0", "vdd 0 14.0 0 0", "vdd 10.0 -1 0 0"])
+def test_garbled_well_line_fails(tmp_path, line):
+    wells = tmp_path / "wells.txt"
+    wells.write_text(f"# net area_um2 perimeter_um x_um y_um\n{line}\n")
+    with pytest.raises(NetlistError):
+        read_wells(wells)

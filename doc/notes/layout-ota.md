@@ -14,7 +14,7 @@ The two sides are mirror images about a vertical axis. Side A holds the devices 
 | shifters 1 to 4 | XM3x, 100 fingers a side a row, on one well a side tied to VD |
 | companions | XM5x, 96 fingers a side, in the same well as the shifters |
 | tail 1 and 2 | XMT in two rows of 84 fingers with a dummy at each end, XMS3x and XMS5x beside the first row, on the vdd well |
-| pair 1 and 2 | XMPA1 XMPB1 XMPB2 XMPA2 over XMPB3 XMPA3 XMPA4 XMPB4, 16 two-finger units each, a dummy at each end of each row, on one well tied to vsp |
+| pair 1 and 2 | XMPA1 XMPB1 XMPB2 XMPA2 over XMPB3 XMPA3 XMPA4 XMPB4, 16 two-finger units each, a dummy at each end of each row, on one well tied to vsp, buses cinp cinn vda vdb in the first row and cinn cinp vdb vda in the second |
 
 The two 4 pF capacitors (XCXA, XCXB) lie over the shifters, one a side. Their top plates reach the VD trunks on TopMetal1, and their bottom plates are joined on Metal5 to the gate trunks (vga, vgb). The shifters' gates are on VD, like their wells, so every gate drops to the well's tap strip.
 
@@ -34,15 +34,17 @@ After these, `signoff run signoff/giecol_ota.toml --only drc,lvs` passed the kit
 
 ## Extracted netlist
 
-Magic's extraction of this cell holds every finger as its own device: 2124 devices against 41 instances in the schematic. `make layout` therefore also builds the project's own netlist, `build/layout/giecol_ota.spice`, and every configuration names it with `extracted`. It is built by `layout/extract.tcl` and `layout/merge.py` and differs from the sign-off's extraction as follows.
+Magic's extraction of this cell holds every finger as its own device: 2124 devices against 41 instances in the schematic. `make layout` therefore also builds the project's own netlist, `build/layout/giecol_ota.spice`, and every configuration names it with `extracted`. It is built by `layout/extract.tcl`, `layout/wells.py` and `layout/merge.py` and differs from the sign-off's extraction as follows (note on the extraction of the drawn core).
 
-- Magic extracts the flattened GDS, capacitance only and with no threshold, as the sign-off's extraction script does. The wiring capacitance is Magic's, with the elements between the same two nets summed into one (5092 fF in all, the `pex` item of the run above).
+- Magic extracts the flattened GDS, capacitance only and with no threshold, as the sign-off's extraction script does. The wiring capacitance is Magic's, with the elements between the same two nets summed into one (5094 fF in all).
 - Parallel fingers with the same nets, length and finger width are merged into one device. Widths and finger counts are added, and drain and source areas and perimeters are added by net.
 - A merged device takes the name of the schematic instance on the same nets. Where the schematic has several parallel instances (the pair, the mirror halves, the output sources), the merged device is split evenly among them. Probes such as `@n.xo.xm2b1.nsg13_lv_nmos[ids]` then work on the extraction, and each instance keeps its own mismatch draw, as in the schematic.
 - Shorted dummies stay in, one merged device a row type (named XL1 to XL3), which the sign-off's LVS drops.
+- The MOS lines keep the kit's default `pre_layout`. The named devices come in the schematic's order and the dummies after them, the same on every build.
+- Each n-well has its zero-bias junction capacitance to vss, from the kit's ddnwpsub data (1594 fF on this cell, 6688 fF in all with the wiring in the `pex` item).
 - Nets that carry only capacitance are held to vss through 1e15 ohm.
 
-The netlist has 44 devices. The sign-off's lvs matched it to the schematic ("41 devices and 9 ports match") and its pex accepted its capacitance.
+The netlist has 44 devices and 5 well capacitors. The sign-off's lvs matched it to the schematic ("41 devices and 9 ports match") and its pex accepted its capacitance.
 
 Magic's own merge was tried on the same GDS in a scratch folder, with `ext2spice merge conservative` and with `aggressive`. Both gave 28 devices, each written as one finger with an `M=` multiplier and that finger's junction areas, under Magic's names (X0, X1, ...), and with the eight pair instances of a side as one device. The benches' probes would find no device in that netlist, so it is not used.
 
@@ -56,7 +58,7 @@ Times and figures at tt, with both drawn cells in the same form. Other simulatio
 | row: settling | 116.7 ns | 132.2 ns | 109.4 ns |
 | row: common-mode error | 3.32 mV | 3.31 mV | 3.31 mV |
 
-The supply current read 0.887 mA in all three. The settling time moves by more than the other figures between the two extractions, which hold the same total widths, junction areas and capacitance. We have not traced that difference.
+The own extraction then wrote `pre_layout=0`. With the kit's default, the wells and the mirrored pair buses, the row at tt reads gain 3.9610 and settling 121.7 ns. The supply current read 0.887 mA in all three. The settling time moves by more than the other figures between the two extractions, which hold the same total widths, junction areas and capacitance. We have not traced that difference.
 
 `signoff sim signoff/giecol.toml loop --corner tt` stops after 21 s at the bench's operating-point check, on the schematic (`--schematic`) as on the extraction. It reads vdd - vcmfb = 0.728 V against its window of 0.25 to 0.57 V and a tail current of 347 uA against 110 to 240 uA. The window predates the degenerated output sources and the 340 uA tail, so the loop bench has to be brought up to the new operating point before it can be timed. A scratch copy of the deck that `signoff sim` had written, with the window widened to 0.80 V and 400 uA and nothing else changed, was run by ngspice at tt:
 
