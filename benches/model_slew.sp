@@ -14,13 +14,13 @@ rib ibias 0 10meg
 * PIXEL, 2 KOHM A SIDE, 1 NS EDGES
 * Four times the full-scale step, so the summing nodes stay more than 0.2 V apart while the
 * output crosses the middle of its swing and the pair is fully steered.
-vsp sp 0 pwl(0 0.4 210n 0.4 211n 0.65)
-vsn sn 0 pwl(0 0.4 210n 0.4 211n 0.15)
+vsp sp 0 pwl(0 0.4 310n 0.4 311n 0.65)
+vsn sn 0 pwl(0 0.4 310n 0.4 311n 0.15)
 rsp sp inp 2k
 rsn sn inn 2k
 
-* RESET 100 NS, NORMAL MODE
-vrst rst 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0)
+* RESET 200 NS, NORMAL MODE
+vrst rst 0 pwl(0 0 10n 0 11n {vdd} 210n {vdd} 211n 0)
 
 * LOADS
 xclp outp 0 cap_cmim w=36.51u l=36.51u
@@ -35,7 +35,7 @@ cbn tbusn 0 10p
 .control
 set num_threads=1
 optran 0 0 0 1n 1u 0
-tran 0.05n 260n 0 0.05n
+tran 0.05n 360n 0 0.05n
 write model_slew.raw
 .endc
 .end

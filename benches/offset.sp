@@ -14,14 +14,14 @@ rib ibias 0 10meg
 * PIXEL
 * At its reset level, then a -125 mV differential step 200 ns into the input-short
 * amplify phase. The shunt switches must keep it off Cin, so the bus must not move.
-vsp sp 0 pwl(0 0.4 700n 0.4 701n 0.3375)
-vsn sn 0 pwl(0 0.4 700n 0.4 701n 0.4625)
+vsp sp 0 pwl(0 0.4 900n 0.4 901n 0.3375)
+vsn sn 0 pwl(0 0.4 900n 0.4 901n 0.4625)
 rsp sp inp 2k
 rsn sn inn 2k
 
-* NORMAL ROW, THEN INPUT-SHORT ROW
-vrst rst 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0 400n 0 401n {vdd} 500n {vdd} 501n 0)
-vtm0 tm0 0 pwl(0 0 350n 0 351n {vdd})
+* NORMAL ROW, THEN INPUT-SHORT ROW, 200 NS RESETS
+vrst rst 0 pwl(0 0 10n 0 11n {vdd} 210n {vdd} 211n 0 500n 0 501n {vdd} 700n {vdd} 701n 0)
+vtm0 tm0 0 pwl(0 0 450n 0 451n {vdd})
 vtm1 tm1 0 0
 
 * LOADS
@@ -41,7 +41,7 @@ cbn tbusn 0 10p
 .control
 set num_threads=1
 optran 0 0 0 1n 1u 0
-tran 0.5n 800n 0 2n
+tran 0.5n 1000n 0 2n
 write offset.raw
 .endc
 .end

@@ -12,6 +12,7 @@ PEDESTAL_STEP = -0.25  # V, nominal output after reset release
 WINDOW = 20e-9  # s, every mean
 SETTLE_AFTER_STEP = 50e-9  # s, least time from the pixel step to the final window
 SETTLE_BEFORE_STEP = 100e-9  # s, least time from reset release to the pixel step
+SHORTEST_RESET = 200e-9  # s
 
 
 def offsets(raw):
@@ -28,6 +29,9 @@ def offsets(raw):
         raise MeasureError(f"need two rst pulses, found {len(rises)} rising and {len(falls)} falling edges")
     if not rises[0] < falls[0] < rises[1] < falls[1]:
         raise MeasureError("rst edges are not in the order rise, fall, rise, fall")
+    shortest = min(falls[:2] - rises[:2])
+    if shortest < SHORTEST_RESET - 1e-9:
+        raise MeasureError(f"a reset lasts {shortest * 1e9:.1f} ns, less than {SHORTEST_RESET * 1e9:.0f} ns")
 
     # PIXEL STEP IN THE INPUT-SHORT ROW
     pixel = raw.vector("v(sp)") - raw.vector("v(sn)")

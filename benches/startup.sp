@@ -23,7 +23,8 @@ cbn_ramp tbusn_ramp 0 10p
 * OUTPUTS AT THE SUPPLY, AMPLIFY PHASE
 * A rising edge of rst loads normal mode first (1 to 6 ns), while the outputs are still at
 * their operating point, so the reset switches leave the summing nodes near 0.4 V. The
-* outputs are then held at the supply from 10 to 30 ns in the amplify phase.
+* outputs are then held at the supply from 10 to 30 ns in the amplify phase. The 4 ns pulse
+* only loads the mode and resets no row, so the 200 ns minimum reset does not apply to it.
 xpre vdd 0 inp_pre inn_pre vcm_pre ibias_pre rst_pre 0 0 outp_pre outn_pre tbusp_pre tbusn_pre giecol
 vvcm_pre vcm_pre 0 0.4
 iib_pre ibias_pre 0 10u

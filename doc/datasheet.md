@@ -32,7 +32,7 @@ A row starts with rst high. The reset switch across each Cf closes, the OTA sett
 
 | Parameter | Value | Where it comes from |
 |---|---|---|
-| rst high, reset phase | 200 ns | every transistor bench runs this reset |
+| rst high, reset phase | at least 200 ns | memory bench, at every corner |
 | rst low to the pixel's signal edge | 300 ns | row bench |
 | Pixel edge to the sample | 250 ns | settling limit |
 | tm0, tm1 setup before rst rises | 2 ns | flow constraints, timed at both Liberty corners |
@@ -40,6 +40,8 @@ A row starts with rst high. The reset switch across each Cf closes, the OTA sett
 | reset_b high to the first move of the pedestal lines | 1.23 ns (ff_hot) to 1.89 ns (ss_cold) | transient of giecol_ctrl alone (note on the pedestal delay) |
 
 tm0 and tm1 may change only while rst is low, away from its rising edge. The pedestal lines fall within 0.6 ns of rst rising.
+
+The reset must last at least 200 ns, so that the next row does not remember the last one. After a row ending at +0.25 V differential, the next row's black level may differ from that after a dark row by at most 0.25 mV. A shorter reset leaves more: with its second reset cut to 100 ns, the memory bench read 0.65 mV at tt. Every bench that resets a row holds rst high for at least 200 ns. Only the start-up bench gives rst a shorter pulse, which loads the mode and resets no row.
 
 ## Electrical characteristics
 
