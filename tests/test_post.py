@@ -103,6 +103,78 @@ def test_offset_without_pixel_step_fails(tmp_path):
     assert result.returncode != 0 and "step" in result.stderr
 
 
+def test_offset_with_a_short_reset_fails(tmp_path):
+    result = run("benches/post_offset.py", bench_folder(tmp_path, offset="offset_short_reset.raw"))
+    assert result.returncode != 0 and "100.0 ns" in result.stderr
+
+
+# MEMORY
+def memory_folder(tmp_path, **replaced):
+    runs = {"memory_0": "memory_dark.raw", "memory_125": "memory_full.raw",
+            "memory_400": "memory_clip400.raw", "memory_1000": "memory_clip1000.raw",
+            "memory_-400": "memory_down400.raw", "memory_-1000": "memory_down1000.raw"}
+    runs.update(replaced)
+    return bench_folder(tmp_path, **runs)
+
+
+def test_memory_known_answer(tmp_path):
+    result = run("benches/post_memory.py", memory_folder(tmp_path))
+    values = figures(result)
+    assert values["reset_mv"] == pytest.approx(0.1, abs=0.005)
+    assert values["up400_black_mv"] == pytest.approx(0.3, abs=0.005)
+    assert values["up400_sample_mv"] == pytest.approx(0.2, abs=0.005)
+    assert values["up1000_black_mv"] == pytest.approx(-0.2, abs=0.005)
+    assert values["up1000_sample_mv"] == pytest.approx(0.6, abs=0.005)
+    assert values["down400_black_mv"] == pytest.approx(-0.4, abs=0.005)
+    assert values["down1000_sample_mv"] == pytest.approx(-0.45, abs=0.005)
+    assert values["overrange_mv"] == pytest.approx(0.6, abs=0.005)
+    assert "+1000 mV step, on the sample" in result.stderr
+
+    # gate b is back on a straight line from 561 ns to 1000 ns, and read at the release, 760.5 ns
+    assert values["gate_dark_low_mv"] == pytest.approx(360, abs=0.01)
+    assert values["gate_clip_low_mv"] == pytest.approx(240, abs=0.01)
+    climbed = (760.5 - 561) / (1000 - 561)
+    assert values["up1000_gate_gap_mv"] == pytest.approx(120 * (1 - climbed), rel=0.01)
+    assert values["up400_gate_gap_mv"] == pytest.approx(60 * (1 - climbed), rel=0.01)
+    assert values["down400_gate_gap_mv"] == pytest.approx(30 * (1 - climbed), rel=0.01)
+
+
+@pytest.mark.parametrize("name, case, worst, low, where", [
+    ("memory_400", "memory_clip400_worse.raw", 0.9, 200, "+400 mV step, on the black"),
+    ("memory_-1000", "memory_down1000_worse.raw", 1.2, 220, "-1000 mV step, on the sample"),
+])
+def test_memory_worst_in_other_runs(tmp_path, name, case, worst, low, where):
+    result = run("benches/post_memory.py", memory_folder(tmp_path, **{name: case}))
+    values = figures(result)
+    assert values["overrange_mv"] == pytest.approx(worst, abs=0.005)
+    assert values["gate_clip_low_mv"] == pytest.approx(low, abs=0.01)
+    assert where in result.stderr
+
+
+def test_memory_run_with_another_first_step_fails(tmp_path):
+    result = run("benches/post_memory.py", memory_folder(tmp_path, memory_0="memory_full.raw"))
+    assert result.returncode != 0 and "memory_0.raw" in result.stderr
+
+
+def test_memory_short_reset_fails(tmp_path):
+    result = run("benches/post_memory.py", memory_folder(tmp_path, memory_0="memory_short_reset.raw"))
+    assert result.returncode != 0 and "100.0 ns" in result.stderr
+
+
+@pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw", "empty.raw"])
+@pytest.mark.parametrize("name", ["memory_0", "memory_125", "memory_400", "memory_1000", "memory_-400",
+                                  "memory_-1000"])
+def test_memory_bad_raw_file_fails(tmp_path, name, case):
+    folder = memory_folder(tmp_path)
+    (folder / f"{name}.raw").unlink()
+    if case is not None:
+        shutil.copy(CASES / case, folder / f"{name}.raw")
+    result = run("benches/post_memory.py", folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"{name}.raw" in result.stderr
+
+
 # START-UP
 def test_startup_three_runs(tmp_path):
     folder = bench_folder(tmp_path, startup="startup.raw")

@@ -85,22 +85,23 @@ def row_plot(input_step):
 
 
 # OFFSET
-def offset_plot(pixel_step=-0.125, tau=12e-9):
+def offset_plot(pixel_step=-0.125, tau=12e-9, reset=200e-9):
     """Normal row at -248 mV, input-short row read on the bus at -247.3 mV. The bus settles
-    from 10 mV away with time constant tau and moves by 0.4 mV at the pixel step (600 ns)
+    from 10 mV away with time constant tau and moves by 0.4 mV at the pixel step (750 ns)
     during the input-short amplify phase."""
-    edges = [10e-9, 11e-9, 100e-9, 101e-9, 400e-9, 401e-9, 402e-9, 403e-9, 450e-9, 451e-9, 452e-9, 453e-9,
-             600e-9, 601e-9]
-    t = np.unique(np.round(np.concatenate((np.arange(0, 450e-9, 10e-9), np.arange(450e-9, 800e-9 + 1e-12, 1e-9),
+    first, second = 10e-9 + reset, 400e-9 + reset
+    edges = [10e-9, 11e-9, first, first + 1e-9, 400e-9, 401e-9, second, second + 1e-9, second + 2e-9,
+             second + 3e-9, 750e-9, 751e-9]
+    t = np.unique(np.round(np.concatenate((np.arange(0, second, 10e-9), np.arange(second, 900e-9 + 1e-12, 1e-9),
                                            edges)), 15))
-    rst = rst_wave(t, [(10e-9, 100e-9), (400e-9, 450e-9)])
-    output = np.where(t < 103e-9, 0.0, -0.248)
-    output = np.where((t >= 403e-9) & (t < 453e-9), 0.0, output)
-    output = np.where(t >= 453e-9, -0.2473, output)
-    settling = -0.2477 - 0.010 * np.exp(-np.clip(t - 453e-9, 0, None) / tau)
-    bus = np.where(t >= 453e-9, settling, 0.0)
-    bus = bus + np.where(t >= 601e-9, 0.0004 * pixel_step / -0.125, 0.0)
-    pixel = ramp(t, 600e-9, 1e-9, 0.0, pixel_step)
+    rst = rst_wave(t, [(10e-9, first), (400e-9, second)])
+    output = np.where(t < first + 3e-9, 0.0, -0.248)
+    output = np.where((t >= 403e-9) & (t < second + 3e-9), 0.0, output)
+    output = np.where(t >= second + 3e-9, -0.2473, output)
+    settling = -0.2477 - 0.010 * np.exp(-np.clip(t - second - 3e-9, 0, None) / tau)
+    bus = np.where(t >= second + 3e-9, settling, 0.0)
+    bus = bus + np.where(t >= 751e-9, 0.0004 * pixel_step / -0.125, 0.0)
+    pixel = ramp(t, 750e-9, 1e-9, 0.0, pixel_step)
     return ("Transient Analysis", [
         ("time", "time", t),
         ("v(outp)", "voltage", 0.4 + output / 2),
@@ -110,6 +111,43 @@ def offset_plot(pixel_step=-0.125, tau=12e-9):
         ("v(rst)", "voltage", rst),
         ("v(sp)", "voltage", 0.4 + pixel / 2),
         ("v(sn)", "voltage", 0.4 - pixel / 2),
+    ])
+
+
+# MEMORY
+MEMORY_GATE = 0.36  # V, cascode gates at rest
+
+
+def memory_plot(first_mv, black_mv=0.0, sample_mv=0.0, gate_low=MEMORY_GATE, reset=200e-9):
+    """A first row with a pixel step of first_mv, then a second row with a +125 mV step at
+    1060 ns after a reset of the given length. The second row's black level and its sample
+    250 ns after the edge sit black_mv and sample_mv off -0.25 V and +0.25 V. Cascode gate b
+    falls to gate_low during the first row and climbs back linearly from 561 ns to 1000 ns."""
+    first_release, second_rise, second_release, edge = 10e-9 + reset, 560e-9, 560e-9 + reset, 1060e-9
+    edges = [10e-9, 11e-9, first_release, first_release + 1e-9, 310e-9, 311e-9, second_rise, second_rise + 1e-9,
+             second_release, second_release + 1e-9, edge, edge + 1e-9]
+    t = np.unique(np.round(np.concatenate((np.arange(0, 1330e-9 + 1e-12, 2e-9), edges)), 15))
+    rst = rst_wave(t, [(10e-9, first_release), (second_rise, second_release)])
+    first = ramp(t, 310e-9, 1e-9, 0.0, first_mv * 1e-3) - ramp(t, second_rise, 1e-9, 0.0, first_mv * 1e-3)
+    second = ramp(t, edge, 1e-9, 0.0, 0.125)
+    pixel = first + second
+    output = np.clip(-0.25 + 4 * first, -0.8, 0.8)
+    output = np.where((t >= second_rise) & (t < second_release + 3e-9), 0.0, output)
+    black = -0.25 + black_mv * 1e-3
+    rise = 1 - np.exp(-np.clip(t - edge - 0.5e-9, 0, None) / TAU)
+    row = black + (0.5 + (sample_mv - black_mv) * 1e-3) * rise
+    output = np.where(t >= second_release + 3e-9, row, output)
+    gate_b = np.interp(t, [0, 320e-9, second_rise, 1000e-9, 2e-6],
+                       [MEMORY_GATE, gate_low, gate_low, MEMORY_GATE, MEMORY_GATE])
+    return ("Transient Analysis", [
+        ("time", "time", t),
+        ("v(sp)", "voltage", 0.4 + pixel / 2),
+        ("v(sn)", "voltage", 0.4 - pixel / 2),
+        ("v(outp)", "voltage", 0.4 + output / 2),
+        ("v(outn)", "voltage", 0.4 - output / 2),
+        ("v(rst)", "voltage", rst),
+        ("v(xdut.xota.vca)", "voltage", np.full_like(t, MEMORY_GATE)),
+        ("v(xdut.xota.vcb)", "voltage", gate_b),
     ])
 
 
@@ -302,6 +340,16 @@ def main():
     write_raw(HERE / "row_falling.raw", [row_plot(-0.125)])
     write_raw(HERE / "offset.raw", [offset_plot()])
     write_raw(HERE / "offset_no_step.raw", [offset_plot(pixel_step=0.0)])
+    write_raw(HERE / "offset_short_reset.raw", [offset_plot(reset=100e-9)])
+    write_raw(HERE / "memory_dark.raw", [memory_plot(0)])
+    write_raw(HERE / "memory_full.raw", [memory_plot(125, black_mv=0.1, sample_mv=0.1)])
+    write_raw(HERE / "memory_clip400.raw", [memory_plot(400, black_mv=0.3, sample_mv=0.2, gate_low=0.3)])
+    write_raw(HERE / "memory_clip1000.raw", [memory_plot(1000, black_mv=-0.2, sample_mv=0.6, gate_low=0.24)])
+    write_raw(HERE / "memory_clip400_worse.raw", [memory_plot(400, black_mv=-0.9, sample_mv=0.2, gate_low=0.2)])
+    write_raw(HERE / "memory_down400.raw", [memory_plot(-400, black_mv=-0.4, sample_mv=-0.3, gate_low=0.33)])
+    write_raw(HERE / "memory_down1000.raw", [memory_plot(-1000, black_mv=-0.5, sample_mv=-0.45, gate_low=0.25)])
+    write_raw(HERE / "memory_down1000_worse.raw", [memory_plot(-1000, black_mv=-0.5, sample_mv=-1.2, gate_low=0.22)])
+    write_raw(HERE / "memory_short_reset.raw", [memory_plot(0, reset=100e-9)])
     write_raw(HERE / "startup.raw", [startup_plot([("ramp", 1e-6, 1e-6), ("pre", 0.5e-6, 0.0), ("rst", 2e-6, 0.0)])])
     write_raw(HERE / "startup_no_reset.raw", [startup_plot([("ramp", 1e-6, 1e-6), ("pre", 0.5e-6, 0.0)])])
     for point in LOOP_POINTS:
