@@ -1,6 +1,6 @@
 CONFIG  := signoff/giecol.toml
 CORNER  ?= tt
-BENCHES := row offset startup biasobs loop noise psrr mirror dcop switch model logic flow
+BENCHES := $(shell python3 scripts/typical_table.py --config $(CONFIG) --benches)
 
 .PHONY: test pytest signoff table pending layout rules pictures datasheet crossings ctrl ctrl-check $(BENCHES)
 
@@ -25,11 +25,9 @@ ctrl-check:
 	python3 scripts/ctrl_netlist.py --check
 
 # TYPICAL CHARACTERISATION AND ITS TABLE
+# Every bench at tt, misses marked; fails only where a bench could not run. make table JOBS=4 SAMPLES=2
 table: layout
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
-	head -n 1 build/signoff/giecol.sim.row/spec/values.csv > build/typical_values.csv
-	for bench in $(BENCHES); do tail -n +2 build/signoff/giecol.sim.$$bench/spec/values.csv; done >> build/typical_values.csv
-	python3 scripts/results_table.py --limits signoff/giecol.limits.toml build/typical_values.csv
+	python3 scripts/typical_table.py --config $(CONFIG) $(if $(JOBS),-j $(JOBS)) $(if $(SAMPLES),--samples $(SAMPLES))
 
 pending:
 	@cat signoff/pending

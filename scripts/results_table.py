@@ -131,6 +131,8 @@ def table(specs, entries):
         result = "pass" if met else "fail"
         if spec.get("stretch"):
             result = "met (stretch)" if met else "missed (stretch)"
+        elif spec.get("out_of_reach") and not met:
+            result = "fail (out of reach)"
         lines.append(f"| {spec['name']} | {spec.get('figure', '')} | {limit_text(spec)} | {value:.4g} | {unit} "
                      f"| {where} | {', '.join(netlists)} | {result} |")
     return "\n".join(lines)

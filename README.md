@@ -106,7 +106,7 @@ Four planted faults are caught. The reset switch's gates swapped fails the funct
 ## Quick start
 
     make layout     # GDS of the drawn core and its merged extraction, under build/layout
-    make table      # typical characterisation of every bench, prints the table
+    make table      # every bench of signoff/giecol.toml at tt and the whole table, misses marked; fails only for a bench that could not run (JOBS=4, SAMPLES=2)
     make test       # every test, as CI runs it: pytest, layout, our rule check, the control netlist, then signoff on each configuration
     make ctrl       # the OpenROAD flow on giecol_ctrl in build/flow, then ip/giecol_ctrl.sp from its netlist
     make crossings  # each block's shortest bench at the crossings, once outside CI, into doc/crossings.md
