@@ -1,4 +1,4 @@
-giecol local shifter loop of both OTA mirrors, from the closed mirror's current transfer
+giecol local shifter loop of both OTA mirrors, from the mirror gate's response to a current into VD
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -34,10 +34,13 @@ ac dec 20 1e4 1e10
 alter iinja acmag=0
 alter iinjb acmag=1
 ac dec 20 1e4 1e10
-let transfer_a = ac1.i(voutp)
-let transfer_b = i(voutn)
+* The gate is read rather than the output current, because the output current also carries
+* the companion's path through the cascode gate, a pole-zero pair near the local loop's
+* poles that a low-order fit cannot separate from them.
+let gate_a = ac1.v(xo.vga)
+let gate_b = v(xo.vgb)
 
-settype notype transfer_a transfer_b
-write mirror.raw transfer_a transfer_b
+settype notype gate_a gate_b
+write mirror.raw gate_a gate_b
 .endc
 .end

@@ -11,7 +11,7 @@ from giecol.rawfile import read_raw
 
 def measure():
     raw = read_raw(run_dir() / "mirror.raw")
-    pairs = {side: pole_pair(*raw.with_scale(f"transfer_{side}")) for side in ("a", "b")}
+    pairs = {side: pole_pair(*raw.with_scale(f"gate_{side}")) for side in ("a", "b")}
     worst = max(pairs, key=lambda side: pairs[side][0])
     q, natural, rms, order = pairs[worst]
     print(f"post_mirror.py: mirror {worst} fitted with {order[0]} zeros and {order[1]} poles, "

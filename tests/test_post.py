@@ -247,16 +247,16 @@ def mirror_response(q):
     f = np.logspace(4, 10, 121)
     s = 2j * np.pi * f
     w0 = 2 * np.pi * 40e6
-    cascode = (1 - s / (2 * np.pi * 370e6)) / (1 + s / (2 * np.pi * 200e6))
-    return f, -0.96 * (1 + s / (2 * np.pi * 35e6)) / (1 + s / (q * w0) + (s / w0) ** 2) * cascode
+    source = 1 / (1 + s / (2 * np.pi * 200e6))
+    return f, 800 * (1 + s / (2 * np.pi * 35e6)) / (1 + s / (q * w0) + (s / w0) ** 2) * source
 
 
 @pytest.mark.parametrize("q_a, q_b", [(0.6, 1.2), (1.2, 0.6)])
 def test_mirror_reports_the_worse_side(tmp_path, q_a, q_b):
-    f, transfer_a = mirror_response(q_a)
-    _, transfer_b = mirror_response(q_b)
+    f, gate_a = mirror_response(q_a)
+    _, gate_b = mirror_response(q_b)
     write_raw(tmp_path / "mirror.raw", [("AC Analysis", [
-        ("frequency", "frequency", f), ("transfer_a", "notype", transfer_a), ("transfer_b", "notype", transfer_b)])])
+        ("frequency", "frequency", f), ("gate_a", "notype", gate_a), ("gate_b", "notype", gate_b)])])
     values = figures(run("benches/post_mirror.py", tmp_path))
     assert values["q_local"] == pytest.approx(1.2, rel=0.02)
     assert values["q_local_a"] == pytest.approx(q_a, rel=0.02)
