@@ -18,7 +18,7 @@ XMPBC vbc vbc vrbc vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.
 XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 10 uA, a full copy of XMNR, so the replica charges the 10 pF bus in time
 XMPRP vbp_rep vbp_rep vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ vbp diode density
 XMPRS vd_rep vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=14 as=16.8p ad=16.8p ps=84u pd=84u $ 14 of the tail's 168 fingers, one sixth of a pair side
-XM1R vd_rep vgr vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=3p ps=41.2u pd=20.6u $ one sixth of M1, same fingers
+XM1R vd_rep vgr vss vss sg13_lv_nmos w=14u l=1.2u ng=2 as=4.2p ad=2.1p ps=29.2u pd=14.6u $ one sixth of M1, same fingers
 XM3R vss vd_rep vgr vd_rep sg13_lv_pmos w=335u l=0.5u ng=67 as=51p ad=51p ps=360.4u pd=360.4u $ one sixth of M3, same fingers
 XMS3R vgr vbp vdd vdd sg13_lv_pmos w=2.67u l=2u ng=1 as=0.8p ad=0.8p ps=5.94u pd=5.94u $ one sixth of the shifter bias
 

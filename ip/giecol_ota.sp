@@ -21,27 +21,27 @@ XMPB4 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=28
 * 25 to 35 mV, so M1 stays near saturation at fs_cold (see the note on the mirror rows). The
 * cap from VD to the gate drives the gate above a few MHz, so the starved shifter only sets
 * the DC level (see the note on the shifter headroom).
-XM1A1 vda vga vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ diode side, half a
-XM1A2 vda vga vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ diode side, half b
-XM2A1 vd2a vga vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ output, interdigitated with M1A
-XM2A2 vd2a vga vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ output, interdigitated with M1A
+XM1A1 vda vga vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ diode side, half a
+XM1A2 vda vga vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ diode side, half b
+XM2A1 vd2a vga vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ output, interdigitated with M1A
+XM2A2 vd2a vga vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ output, interdigitated with M1A
 XM3A vss vda vga vda sg13_lv_pmos w=2000u l=0.5u ng=400 as=301.5p ad=300p ps=2131u pd=2120u $ shifter, 5 um fingers, well on VD
 XMS3A vga vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ about 2.5 uA, long so its flicker stays off the gate
-XM5A vss vda vca vda sg13_lv_pmos w=1920u l=0.35u ng=384 as=289.5p ad=288p ps=2045.8u pd=2035.2u $ companion, sets VD2 near VD; four times the first width at four times the current, so VSG5 and its well bias stay under 0.3 V
-XMS5A vca vbp vdd vdd sg13_lv_pmos w=144u l=2u ng=16 as=24.3p ad=21.6p ps=167.4u pd=148.8u $ about 20 uA, recharges M4's gate within a reset after a clipped row; long for the same reason
-XM4A outp vca vd2a vss sg13_lv_nmos w=1536u l=2u ng=256 as=232.2p ad=230.4p ps=1625u pd=1613u $ wide cascode, weak inversion and a low VGS4 at the 0.275 V floor
+XM5A vss vda vca vda sg13_lv_pmos w=2880u l=0.35u ng=576 as=433.5p ad=432p ps=3063.4u pd=3052.8u $ companion, sets VD2 near VD; six times the first width at six times the current, so VSG5 and its well bias stay under 0.3 V
+XMS5A vca vbp vdd vdd sg13_lv_pmos w=216u l=2u ng=24 as=35.1p ad=32.4p ps=241.8u pd=223.2u $ about 30 uA, recharges M4's gate within a reset after a clipped row; long for the same reason
+XM4A outp vca vd2a vss sg13_lv_nmos w=1224u l=2u ng=204 as=185.4p ad=183.6p ps=1297.8u pd=1285.2u $ wide cascode, weak inversion and a low VGS4 at the 0.275 V floor; no wider, so the companion recharges its gate after a clip
 XCXA vda vga cap_cmim w=51.6u l=51.6u $ 4 pF, carries the fast gate drive around the shifter
 
 * MIRROR B
-XM1B1 vdb vgb vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM1A1
-XM1B2 vdb vgb vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM1A2
-XM2B1 vd2b vgb vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM2A1
-XM2B2 vd2b vgb vss vss sg13_lv_nmos w=42u l=1u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM2A2
+XM1B1 vdb vgb vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM1A1
+XM1B2 vdb vgb vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM1A2
+XM2B1 vd2b vgb vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM2A1
+XM2B2 vd2b vgb vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ as XM2A2
 XM3B vss vdb vgb vdb sg13_lv_pmos w=2000u l=0.5u ng=400 as=301.5p ad=300p ps=2131u pd=2120u $ as XM3A
 XMS3B vgb vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ as XMS3A
-XM5B vss vdb vcb vdb sg13_lv_pmos w=1920u l=0.35u ng=384 as=289.5p ad=288p ps=2045.8u pd=2035.2u $ as XM5A
-XMS5B vcb vbp vdd vdd sg13_lv_pmos w=144u l=2u ng=16 as=24.3p ad=21.6p ps=167.4u pd=148.8u $ as XMS5A
-XM4B outn vcb vd2b vss sg13_lv_nmos w=1536u l=2u ng=256 as=232.2p ad=230.4p ps=1625u pd=1613u $ as XM4A
+XM5B vss vdb vcb vdb sg13_lv_pmos w=2880u l=0.35u ng=576 as=433.5p ad=432p ps=3063.4u pd=3052.8u $ as XM5A
+XMS5B vcb vbp vdd vdd sg13_lv_pmos w=216u l=2u ng=24 as=35.1p ad=32.4p ps=241.8u pd=223.2u $ as XMS5A
+XM4B outn vcb vd2b vss sg13_lv_nmos w=1224u l=2u ng=204 as=185.4p ad=183.6p ps=1297.8u pd=1285.2u $ as XM4A
 XCXB vdb vgb cap_cmim w=51.6u l=51.6u $ as XCXA
 
 * OUTPUT SOURCES

@@ -11,10 +11,10 @@ set wt 4.0     ;# tail finger, l = 0.5
 set wd 5.0     ;# DDA finger, l = 0.5
 set wp 8.0     ;# folding mirror and vcmfb diode finger, l = 0.5
 set x0 16.0    ;# left edge of every row
-set load_rows {13 12 12 12 13}  ;# units of two fingers a row, 62 in all
-set single_row 2                ;# the row that also holds the odd XMNM and XMNMY fingers
+set load_rows {12 12 11 11 12}  ;# units of two fingers a row, 58 in all
+set single_row -1               ;# the row that also holds odd XMNM and XMNMY fingers, none while both are even
 set cap_w 36.5                  ;# XCFA, XCFB, XCRD
-set l_rd 71.3                   ;# XRD, w = 2
+set l_rd 67.4                   ;# XRD, w = 2
 
 # The capacitors lie over the device bands in two columns, the resistor XRD and
 # the vrd and vdd trunks in a column of their own on the right
@@ -87,7 +87,7 @@ set yb 1.6
 
 # NMOS LOADS
 # One even spread of all units, cut into rows, every other row reversed
-set order [spread {M 27 X 10 Y 10 W 15}]
+set order [spread {M 25 X 10 Y 10 W 13}]
 set row 0
 foreach n $load_rows {
     set units [lrange $order 0 [expr {$n - 1}]]

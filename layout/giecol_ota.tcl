@@ -10,11 +10,11 @@ snap internal
 # instance for the pair, the mirror halves and the output sources, per side for the rest.
 set w_pair 8.0;  set l_pair 0.25; set n_pair 32   ;# eight instances, ABBA over BAAB
 set w_tail 4.0;  set l_tail 0.5;  set n_tail 168  ;# XMT
-set w_mir 7.0;   set l_mir 1.0;   set n_mir 6     ;# XM1x1, XM1x2, XM2x1, XM2x2
+set w_mir 7.0;   set l_mir 1.2;   set n_mir 6     ;# XM1x1, XM1x2, XM2x1, XM2x2
 set w_sh 5.0;    set l_sh 0.5;    set n_sh 400    ;# XM3x
-set w_co 5.0;    set l_co 0.35;   set n_co 384    ;# XM5x
-set w_cas 6.0;   set l_cas 2.0;   set n_cas 256   ;# XM4x
-set w_ms3 8.0;   set w_ms5 9.0;   set l_bias 2.0; set n_ms3 2; set n_ms5 16
+set w_co 5.0;    set l_co 0.35;   set n_co 576    ;# XM5x
+set w_cas 6.0;   set l_cas 2.0;   set n_cas 204   ;# XM4x
+set w_ms3 8.0;   set w_ms5 9.0;   set l_bias 2.0; set n_ms3 2; set n_ms5 24
 set w_out 8.0;   set l_out 0.5;   set n_src 5; set n_casc 40   ;# XMOx1 to XMOx4, XMCx
 set w_res 2.0;   set l_res 7.2    ;# XRSx
 set cap_w 51.6   ;# XCXx

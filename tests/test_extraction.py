@@ -47,8 +47,8 @@ def test_summing_node_wells_are_in(netlists):
             name, net, substrate, value = line.split()
             assert substrate == "vss"
             wells.setdefault(net, []).append(float(value[:-1]))
-    # About 6500 um2 on each VD and 2100 um2 on the tail node, a few hundred fF each
+    # About 8200 um2 on each VD and 2100 um2 on the tail node, a few hundred fF each
     assert len(wells["vda"]) == 1 and wells["vda"] == wells["vdb"]
-    assert 450 < wells["vda"][0] < 800
+    assert 500 < wells["vda"][0] < 900
     assert 150 < sum(wells["vsp"]) < 400
     assert any(line.startswith("CNW") for line in netlists["giecol_cmfb"].splitlines())
