@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and a second
 review of the plan added four cases (C1 to C4). The first landing and the plan revised for
-noise were read again, which added D1 to D12. The table keeps each failing case, its
+noise were read again, which added D1 to D12. The drawn core and the plan for the
+programmable gain were read with runs, which added D13 to D25. D21, D22, D24 and D25 belong
+to the programmable gain, which is not built yet and stands on the pending list, so they
+have no row here. The table keeps each failing case, its
 severity, what the design does about it, and the run or test in this repository that
 shows it. Every bench named here is run by ``signoff run signoff/giecol.toml`` at the
 five corners unless a row says otherwise. Figures live in the README's results table.
@@ -211,10 +214,12 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - A Q read from the closed mirror's peaking cannot go below 0.707, and the loop break
        at the shifter's gate left its well closed.
      - moderate
-     - The closed mirror's current transfer is fitted with two poles and one zero (one
-       more pair where the fit leaves over 1 % error), and the pole pair's Q is printed.
+     - The mirror gate's response to a current into VD is fitted with two poles and one
+       zero (one more pair where the fit leaves over 1 % error), and the pole pair's Q is
+       printed. The gate replaced the output current once the larger companion's path
+       through the cascode gate crowded the fit (note on the Q of the shifter loop).
      - ``mirror`` (row ``mirror_local_q``), ``tests/test_measure.py`` (known Q above and
-       below 0.707).
+       below 0.707), ``tests/test_post.py``.
    * - D11
      - 0.2 nA of summing-node leakage drifts the output 0.30 mV between the settling point
        and the final window.
@@ -227,6 +232,80 @@ five corners unless a row says otherwise. Figures live in the README's results t
      - moderate
      - The band is 0.1 % of the final differential value, 0.25 mV at +0.25 V.
      - ``row`` (row ``settling``), ``tests/test_measure.py`` (note on the settling band).
+   * - D13
+     - The mismatch figures changed with every build although the seeds are fixed, because
+       the extraction's merge ordered its devices by the text of a frozenset, which
+       follows Python's per-process string hash.
+     - serious
+     - The merge writes named devices in the schematic's order and the rest by sorted
+       tuples, and sums Magic's capacitors with ``math.fsum`` in sorted order (note on the
+       extraction).
+     - ``tests/test_extraction.py`` (one merge under two ``PYTHONHASHSEED`` values, compared
+       byte for byte); two builds from an empty ``build/layout`` gave identical netlists.
+   * - D14
+     - The extraction wrote pre_layout=0 on every MOS, which cut the pair's gate tunnelling
+       current by a third and its overlap capacitance by about 100 fF, and flattered noise
+       and settling.
+     - serious
+     - The extraction keeps the kit's default. The single-device figures are in the note on
+       the extraction, and every figure was retaken.
+     - ``tests/test_extraction.py`` (no MOS line sets pre_layout), ``layout/decks/pre_layout.sp``.
+   * - D15
+     - The extraction had no n-well to substrate capacitance.
+     - moderate
+     - Each well's area and perimeter are read from the GDS, its net from its taps, and a
+       capacitor to vss at the kit's zero-bias junction capacitance is added. The kit's
+       diode model was refused by the sign-off's pex (note on the extraction).
+     - ``tests/test_wells.py``, ``tests/test_extraction.py``.
+   * - D16
+     - The summing-node wires were not mirror images: C(cinn, vda) 12.7 fF against 1.5 fF
+       for C(cinp, vdb).
+     - moderate
+     - The second pair row runs its buses in the mirrored order; the couplings now read
+       7.09 and 7.00 fF.
+     - ``tests/test_extraction.py`` (each coupling within 10 % of its twin).
+   * - D17
+     - The output common mode failed at fs_cold with slow passives (25.4 mV), because the
+       mirror ratio reached 1.125 there, and the plan's claim that VD2 - VD cancels the
+       N/P skew was wrong.
+     - serious
+     - fs_cold carries wcs passives. Narrower, longer mirror devices lift VD by 29 to 43 mV
+       and the mirror ratio at fs_cold falls to 1.061. The VD rows stay missed, with their
+       attempts and the analysis (note on the mirror rows).
+     - ``row`` (row ``output_common_mode``), ``dcop`` (rows ``mirror_ratio``,
+       ``mirror_vd_match``) at the five corners.
+   * - D18
+     - The PMOS output cascode was 63 mV inside its VDSAT at sf_hot with outp at 0.525 V.
+     - moderate
+     - The source resistor went from 1.3 to 1 kohm and vbc up by about 30 mV, which leaves
+       the cascode 6 mV above its VDSAT there. The pending reason for the loop gain at the
+       swing end names M4 as well (note on the gain budget).
+     - ``dcop`` (printed ``cascode_margin_mv``), ``loop`` (``a0_db``, row
+       ``swing_end_loop_gain``).
+   * - D19
+     - The reset did not forget the last row in 100 ns, and the offset bench used 100 ns
+       resets, so bus agreement partly measured the bench's history.
+     - serious
+     - Every bench that resets a row does so for at least 200 ns, the datasheet states that
+       minimum, and a reset-memory row holds the difference of the next black levels after
+       a +0.25 V and a dark row to 0.25 mV (note on the memory bench).
+     - ``memory`` (row ``reset_memory``) at the five corners, ``offset`` with 200 ns resets,
+       ``tests/test_post.py`` (a reset under 200 ns stops the post scripts).
+   * - D20
+     - A clipped row left 3.7 mV (tt) to 20.3 mV (sf_hot) on the next row, because only the
+       companion's 5 uA recharged M4's gate.
+     - serious
+     - The companion runs at six times its current and width and M4 is 1224u instead of
+       1536u, so the gate recovers within the 200 ns reset (note on over-range recovery).
+     - ``memory`` (row ``overrange_memory``, steps of +-0.4 and +-1 V) at the five corners.
+   * - D23
+     - No centring fit the common-mode error, which spanned -25.0 mV (fs_cold, wcs) to
+       +17.7 mV (ff_hot).
+     - serious
+     - The mirror was mended first, the common-mode loop's DC gain raised by 1.44 times at
+       ss_cold with wcs passives, and the balance centred with XRD, for -13.7 to +13.9 mV
+       on the extracted core (note on the CMFB balance).
+     - ``row`` (row ``output_common_mode``) at the five corners.
 
 The reviewers also worked through cases that they found sound: the tail and pair headroom at
 ss_cold, the NMOS half of each switch at ss_cold, the reset switch's leakage at ff_hot, the

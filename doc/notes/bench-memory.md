@@ -26,9 +26,9 @@ The black level is the mean over the 20 ns before the second row's pixel edge, a
 
 Both signs of clip are run because they differ: at tt, -0.4 V leaves 7.2 mV and +0.4 V 2.5 mV. A -1 V step takes inn to 0.9 V and inp to -0.1 V at the source.
 
-## Figures on the present design
+## Figures on the first design
 
-`signoff sim signoff/giecol.toml memory --corner C -j 1` on the extracted core (OTA and CMFB from `make layout`):
+`signoff sim signoff/giecol.toml memory --corner C -j 1` on the extracted core of the OTA before its over-range repair (OTA and CMFB from `make layout`). The repaired design's figures are in the note on over-range recovery.
 
 | Figure | tt | sf_hot | fs_cold |
 |---|---|---|---|
@@ -43,6 +43,6 @@ Both signs of clip are run because they differ: at tt, -0.4 V leaves 7.2 mV and 
 | up1000_gate_gap_mv | 50.1 | 147.8 | 3.9 |
 | CPU time, s | 65 | 63 | 69 |
 
-The reset memory is met everywhere. The over-range row misses at every corner run, worst after the +1 V step at sf_hot (note on over-range recovery).
+On that design the reset memory was met everywhere and the over-range row missed at every corner run, worst after the +1 V step at sf_hot.
 
 As a check of the bench, a hand copy of the tt deck with the second reset cut to 100 ns (release at 661 ns, pixel edge at 961 ns) read a reset memory of 0.649 mV, the 0.65 mV that the design review found with 100 ns resets.

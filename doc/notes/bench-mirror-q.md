@@ -27,3 +27,21 @@ On a scratch deck of the same circuit at tt, two poles and one zero gave Q from 
 | fs_cold | 0.606 | 0.610 | 44.3 |
 
 Every corner meets the row. One run takes under a second.
+
+## Gate response instead of output current
+
+With the companion at five times its width and current (note on over-range recovery), the fit of the output current stopped at every corner: 3.6 to 4.1 % rms error with one zero and two poles and 1.4 to 1.6 % with two and three (`signoff sim signoff/giecol.toml mirror --corner C`). Fits of higher order left a pole in the right half plane. The output current also carries the companion's path (VD, M5, the cascode gate, M4, VD2 and M2's drain conductance), whose pole-zero pair now falls near the shifter loop's poles. Runs of the schematic at tt with one change each showed that the wider M5 and its higher current both cause it.
+
+The bench now reads the mirror gate (vga, vgb), which sees the shifter loop's poles but not the cascode path. Its fit with two zeros and three poles leaves 0.2 to 0.7 % rms error at every corner. On the design with the companion at one time, where both fits work, the gate read a Q of 0.47 at tt (two real poles at 94 and 193 MHz) where the output current read 0.28 (poles at 8.6 and 94 MHz, the lower one the cascode path's), so the gate gives the shifter loop's own pair.
+
+Final design, `signoff sim signoff/giecol.toml mirror --corner tt,ss_cold,ff_hot,sf_hot,fs_cold` on the extracted core:
+
+| Corner | q_local_a | q_local_b | f_local_mhz |
+|---|---|---|---|
+| tt | 0.592 | 0.592 | 37.5 |
+| ss_cold | 0.596 | 0.600 | 39.7 |
+| ff_hot | 0.589 | 0.571 | 33.1 |
+| sf_hot | 0.586 | 0.571 | 31.3 |
+| fs_cold | 0.598 | 0.603 | 46.8 |
+
+The larger M5 gate on VD turned the shifter loop's two real poles into a complex pair near 31 to 47 MHz, which still meets the row.

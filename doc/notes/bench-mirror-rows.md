@@ -55,3 +55,26 @@ Misses:
 - `pmos_well_forward_bias` at ss_cold (335 mV) and fs_cold (317 mV). The companions XM5A and XM5B have the largest bias, their wells on VD with their sources about 0.3 V higher.
 
 The fixes are in the OTA. Sizing M1 and M2 for VGS1 above VSG3 first keeps VD up at fs_cold. Moving the shifter and companion wells onto their sources removes the forward bias and raises VSG3 and VSG5, which the VD window then has to absorb.
+
+## Attempts with the faithful extraction and slow passives at fs_cold
+
+With the kit's pre_layout default and wcs passives at fs_cold, the landed design missed the output common-mode row at fs_cold (25.4 mV against 20) because of the mirror ratio there, so the mirror was reworked first. Every step below is `signoff sim signoff/giecol.toml dcop --corner C` and the row bench at the five corners, on the schematic unless it says so. dcop is a DC bench, and it reads the same on the schematic and on the extraction to the printed digits.
+
+| Step | VD, fs_cold to sf_hot | mirror_ratio | mirror_vd_match | Row bench |
+|---|---|---|---|---|
+| landed: M1, M2 2 x 60u/1u | 77.0 to 213.4 mV | 0.956 to 1.125 | 54.4 mV | fs_cold settles in 179 ns |
+| shifter bias halved | 90.0 to 234.5 mV | 0.957 to 1.083 | 58.5 mV | fs_cold settles in 223 ns, so dropped |
+| M1, M2 2 x 42u/1u | 101.8 to 248.6 mV | 0.959 to 1.070 | 61.6 mV | tt gain 3.968 |
+| M1, M2 2 x 30u/1u | 127.8 to 284.3 mV | 0.960 to 1.047 | 71.3 mV | sf_hot gain 3.944, settles in 206 ns |
+| 2 x 42u/1u, M4 1020u | 101.8 to 248.6 mV | 0.947 to 1.059 | 76.6 mV | tt gain 3.964 |
+| final: 2 x 42u/1.2u, M4 1224u, companion six times | 105.8 to 256.4 mV | 0.956 to 1.061 | 71.6 mV | all rows met on the extraction |
+
+The final design lifts VD by 29 mV at fs_cold and 43 mV at sf_hot, which takes M1 from 46 to 29 mV inside its VDSAT at fs_cold and the mirror ratio there from 1.125 to 1.061. That, with the common-mode loop's higher DC gain, brings the output common mode at fs_cold to 13.7 mV (note on the CMFB balance).
+
+What limits each row:
+
+- VD2 = VD + VSG5 - VGS4, and VD = VGS1 - VSG3, so VD2 = (VGS1 - VGS4) + (VSG5 - VSG3) holds only like-device differences and hardly follows the N/P skew (143 to 185 mV on the final design), while VD carries VGS1 - VSG3 in full (106 to 256 mV). VD - VD2 therefore spans about 115 mV from fs_cold to sf_hot whatever the sizes, and no centring fits it within 30 mV each way. mirror_vd_match stays missed. Lifting VD to mend the ratio at fs_cold widened the miss at sf_hot from 54 to 72 mV.
+- The mirror ratio follows VD - VD2 through M2's drain conductance at sf_hot (0.956) and M1's triode at fs_cold (1.061). Narrower mirror devices lift VD further (1.047 at fs_cold with 2 x 30u/1u), but VD2 rises with VD, M4 falls deeper into triode at the 0.275 V end and the sf_hot gain and settling suffer, so the ratio row stays missed at both skewed corners.
+- The loop gain at the swing ends is set by M2 and M4 sharing 0.275 V (0.31 V of PSP VDSAT between them at sf_hot) and by the PMOS cascode at the 0.525 V end. The final design gives the cascode its VDSAT at sf_hot (note on the gain budget), but M4 sits 46 mV inside its VDSAT there, and swing_end_loop_gain stays missed.
+
+An amplifier that servos VD2 to VD (a regulated cascode) would meet both VD rows, but the cascode gate would then no longer come from a companion follower, which the technique requires.

@@ -45,3 +45,40 @@ The noise work put a 1.3 kohm rppd in the source of every output source (0.22 V 
 - One unit finger of the difference term moves the error by about 5 mV. One percent more diode resistance moves it by about 1.7 mV, and was used to centre the error between fs_cold (-17 mV) and ff_hot (+17 mV).
 
 The remaining spread still follows the mirror ratio, 1.12 at fs_cold (note on the shifter headroom).
+
+## Fourth round, with slow passives at fs_cold
+
+With the kit's pre_layout default and wcs passives at fs_cold, the output common mode read -25.4 mV at fs_cold against 20 (clean clone of the landed design), and +17.7 mV at ff_hot, a spread of 43 mV that no centring fits. Its parts, seen on the row bench at the five corners (`signoff sim`, schematic, signed error of the settled full-scale output):
+
+- about 21 uA a side of common-mode current from the mirror ratio at fs_cold (1.125), where M1 sat 46 mV inside its VDSAT;
+- a supply term of about +40 mV/V (tt at 1.08 and 1.32 V: -1.2 and +9.1 mV), which pushes the cold corners at 1.08 V down and ff_hot at 1.32 V up;
+- the loop's DC gain, which sets how far each current error moves the output.
+
+Steps, each the row bench at the five corners, signed error from fs_cold to ff_hot:
+
+| Step | fs_cold | ff_hot | CM margin, ff_hot |
+|---|---|---|---|
+| landed, schematic | -24.6 mV | +17.8 mV | |
+| mirror lifted (M1, M2 2 x 42u/1u) and companion four times | -14.9 mV | +19.5 mV | |
+| output source resistor 1.3 to 1 kohm, XRD and the vbc resistor with it | -6.9 mV | +23.9 mV | |
+| difference term 2.75 and 1.55 (55 and 31 unit fingers) | -10.6 mV | +14.7 mV | 47.3 deg |
+| the same with 3 pF of feedforward a side | | | not measurable |
+| difference term 2.5 and 1.3 (50 and 26), 2 pF, XRD 6 % short | -14.4 mV | +13.2 mV | 52.9 deg |
+
+The last line is the design. On the extracted core it reads -13.7 mV at fs_cold and +13.9 mV at ff_hot (`signoff sim signoff/giecol.toml row --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`).
+
+The DC gain of the common-mode loop, read from the loop bench's t_cm at 100 Hz on the schematic at ss_cold (wcs passives), rose from 48.3 dB on the landed design to 51.5 dB, 1.44 times, at the balanced point, and from 47.9 to 50.9 dB at the swing ends. At fs_cold the landed design cannot be compared this way, because its operating point there fails the bench's 20 mV check. Most of the rise comes from the longer mirror devices (higher output resistance at the outputs) and the rest from the difference term.
+
+## A resonance in the broken common-mode loop
+
+The gain plan asks for 3 pF of feedforward a side for gain 1. With it, the loop bench's t_cm at the balanced point showed a peak of 59 dB near 450 kHz at tt, 6 dB above its DC gain, across which the phase rose by 160 degrees instead of falling, so cm_pm_deg read 418 deg at tt: a pole pair of the broken loop sitting on the imaginary axis, with no meaning left in a phase margin. Runs of the loop bench at tt on the landed design with one change each:
+
+| Change on the landed design | Peak of t_cm | cm_pm_deg |
+|---|---|---|
+| none | 49.0 dB, flat within 1 dB | 64.3 |
+| 3 pF feedforward | 70.0 dB at 470 kHz | 66.4 |
+| mirror devices 2 x 42u/1.2u | 51.5 dB, flat within 1 dB | 56.3 |
+| source resistors 1 kohm | flat | 63.4 |
+| difference term 2.75 and 1.55 | 59.0 dB at 560 kHz | 46.8 |
+
+The resonance grows with the feedforward and with the difference term, and the lower source resistors damp it. The closed loop stayed stable in every row transient. We kept 2 pF and the smaller difference term. On the final design t_cm rises at most 1.1 dB above its 100 Hz value below 2 MHz, over the five corners and three points of the loop bench on the extracted core. Sizing the common-mode compensation for gain 1 has to deal with this peak first.

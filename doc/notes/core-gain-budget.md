@@ -41,3 +41,19 @@ The noise work lowered beta to about 0.147 (pair gate 1.4 pF a side) and doubled
 | M4 1536u/2u | 3.963 | 3.949 | 3.966 |
 
 At the 0.275 V end M2 sits at or just inside its VDSAT, so its drain conductance (about 0.2 mS an instance at tt) sets how much the cascode must multiply. A wider M4 runs deeper in weak inversion, with a lower VGS4, which lifts VD2 by about 20 mV and gives both M2 and M4 more room; a longer M4 alone did not help, because the lower companion voltage tried with it put M2 further into triode. The design keeps M4 at 1536u/2u, and the loop bench reads a0_db of 55.6 to 59.8 dB over the five corners (`signoff sim`).
+
+## Cascode room and the gain after the mirror rework
+
+The review found the PMOS output cascode 63 mV inside its VDSAT at sf_hot with outp at 0.525 V, because 0.22 V of source resistor, the source and the cascode did not fit in 1.08 - 0.525 V. The output source resistor went from 1.3 to 1 kohm (rppd 2u/7.2u, 0.17 V), the vcmfb diode's resistor with it, and the vbc resistor from 44 to 27 kohm, which raises vbc by about 30 mV and splits the room between source and cascode. dcop (`signoff sim signoff/giecol.toml dcop --corner sf_hot`) then reads the cascode 6 mV and the source 32 mV above their VDSAT at sf_hot, against -63 and +54 mV before. The row gain at sf_hot moved by only +0.004, so the PMOS side was not what limited it.
+
+The mirror rework (note on the mirror rows) lifted VD2 at the hot corners to about 185 mV, which leaves M4 46 to 48 mV inside its VDSAT with its output at 0.275 V. The row gain still rose, because M2 at L = 1.2 um has more output resistance and now sits at or above its VDSAT. Final design on the extracted core (`signoff sim signoff/giecol.toml row loop --corner C`):
+
+| Corner | Row gain | a0_db, worst point | abeta_db, swing end | abeta_balanced_db |
+|---|---|---|---|---|
+| tt | 3.9674 | 58.1 | 40.35 | 41.8 |
+| ss_cold | 3.9746 | 61.2 | 43.75 | 43.9 |
+| ff_hot | 3.9528 | 52.4 | 34.25 | 39.7 |
+| sf_hot | 3.9525 | 50.9 | 33.42 | 40.0 |
+| fs_cold | 3.9732 | 60.6 | 43.08 | 43.3 |
+
+A0 of 57 dB at every corner was not reached. At ff_hot and sf_hot the swing ends lose about 6 dB against the balanced point, because M4 sits in triode at the 0.275 V end, and the swing-end loop gain row stays missed at 33.4 dB. The stretch row (66 dB) is further off.

@@ -125,3 +125,20 @@ The flicker part alone is 16.3 nV/rtHz at ff_hot, above the row. Attempt 2 bough
 ## On the extracted core
 
 With the OTA and the CMFB simulated from the extraction of their layouts, the noise bench reads less than on the schematic. At ff_hot, `signoff sim` of the noise bench gave 20.45 nV/rtHz on the extraction and 22.47 with `--schematic`, on the same commit. The per-device listings of those two runs put the output noise power 8 % lower on the extraction, with every group lower by 5 to 20 % (the pair's gate current terms the most), and the gain from the pixel source to the output at 100 kHz about 5 % higher. The row gain of the transient moved by only 0.05 % between the two netlists, so we have not traced the difference. The design figure quoted on the pending list is the extracted one, as the specification asks, and the schematic figure is given beside it.
+
+The difference is now traced: the extraction then wrote pre_layout=0 on every device, which cut the pair's gate tunnelling current by a third and its overlap capacitance with it (note on the extraction). With the kit's default the extraction reads 17.67 nV/rtHz at tt and 22.86 at ff_hot on the same design, within 0.4 nV/rtHz of the schematic.
+
+## After the mirror and common-mode repairs
+
+The mirror rework and the over-range repair changed the devices that dominate the noise, so each step was checked against the faithful extraction of the third attempt (17.67 nV/rtHz at tt, 22.86 at ff_hot). Each figure is `signoff sim signoff/giecol.toml noise --corner tt,ff_hot`:
+
+| Design | Netlist | tt | ff_hot |
+|---|---|---|---|
+| third attempt | schematic | 17.31 | 22.46 |
+| third attempt | extracted core | 17.67 | 22.86 |
+| mirror devices 2 x 42u/1u, companion four times | schematic | 17.63 | 22.66 |
+| the same with 1 kohm source resistors and the new CMFB | extracted core | 18.18 | 23.30 |
+| mirror devices 2 x 42u/1.2u | schematic | 17.05 | 22.14 |
+| final design | extracted core | 17.39 | 22.50 |
+
+Narrower mirror devices at L = 1 um raised the noise by 0.5 nV/rtHz at tt, because their flicker current grows as the gate area shrinks. The same width at L = 1.2 um runs at a lower W/L (so VD rose a few more millivolts) with 20 % more gate area, and the mirrors' flicker current, which goes as gm over the root of the area, fell below the third attempt's. The lower source resistors let more of the sources' flicker through, which the longer mirror devices more than pay for. The final design is 0.28 nV/rtHz below the third attempt at tt and 0.36 below at ff_hot on the extracted core, and the row stays out of reach.

@@ -1,6 +1,6 @@
 # OTA layout
 
-The OTA is drawn by `layout/giecol_ota.tcl` with the same row, bus and trunk helpers as the CMFB (`layout/wires.tcl`). The cell is 188.1 um by 204.9 um (38533 um2, the figure `giecol_ota.area_um2` of `signoff run signoff/giecol_ota.toml -j 2`). It is drawn for the sizes of `ip/giecol_ota.sp` as committed, with the finger widths, lengths and counts as variables at the top of the script.
+The OTA is drawn by `layout/giecol_ota.tcl` with the same row, bus and trunk helpers as the CMFB (`layout/wires.tcl`). The cell is 51211 um2 (the figure `giecol_ota.area_um2` of `signoff run signoff/giecol_ota.toml --only drc,lvs,pex -j 1` on the present sizes; the first drawing was 38533 um2). It is drawn for the sizes of `ip/giecol_ota.sp` as committed, with the finger widths, lengths and counts as variables at the top of the script.
 
 ## Floorplan
 
@@ -9,10 +9,10 @@ The two sides are mirror images about a vertical axis. Side A holds the devices 
 | Band, bottom up | Contents |
 |---|---|
 | output | XMOx1 to XMOx4 and XMCx of each side in one diffusion, ten units of source, four cascodes, source (vra, vsa, outp, vsa, outp, vsa, vra), on the vdd well; XRSx beyond the outer end |
-| cascodes 1 to 7 | XM4x, 37 fingers a side a row, 34 in the last |
+| cascodes 1 to 6 | XM4x, 37 fingers a side a row, 19 in the last |
 | mirrors | XM1x1, XM1x2, XM2x1 and XM2x2 in two-finger units 1 2 2 1, a dummy at each end of each side |
 | shifters 1 to 4 | XM3x, 100 fingers a side a row, on one well a side tied to VD |
-| companions | XM5x, 96 fingers a side, in the same well as the shifters |
+| companions 1 to 6 | XM5x, 96 fingers a side a row, in the same well as the shifters |
 | tail 1 and 2 | XMT in two rows of 84 fingers with a dummy at each end, XMS3x and XMS5x beside the first row, on the vdd well |
 | pair 1 and 2 | XMPA1 XMPB1 XMPB2 XMPA2 over XMPB3 XMPA3 XMPA4 XMPB4, 16 two-finger units each, a dummy at each end of each row, on one well tied to vsp, buses cinp cinn vda vdb in the first row and cinn cinp vdb vda in the second |
 
