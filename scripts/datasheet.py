@@ -166,6 +166,8 @@ TABLE_ROWS = (
     ("Open-loop gain", "open_loop_gain", "dB", "extracted core"),
     ("Supply rejection at 100 kHz", "supply_rejection", "dB", "extracted core"),
     ("Start-up time", "startup", "us", "extracted core"),
+    ("Next row after a full-scale row, 200 ns reset", "reset_memory", "mV", "extracted core"),
+    ("Next row after a clipped row, 200 ns reset", "overrange_memory", "mV", "extracted core"),
     ("Reset switch resistance", "reset_switch_resistance", "ohm", "schematic"),
     ("Summing-node leakage", "summing_node_leakage", "pA", "schematic"),
     ("Model settling time", "model_settle_time", "ns", "model"),
