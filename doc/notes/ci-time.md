@@ -23,3 +23,5 @@ The noise, loop and supply-rejection benches now solve three operating points (t
 The 30 offset samples cost about 6 min of one core, so about 43 s of wall time on 8 cores. The supply-rejection bench is now the largest item: its 30 samples took 32 min of one core, about 4 min of wall time on 8 cores. The loop bench (4 to 5 min a corner) is now the longest single run. Together the changes add roughly 40 min of CPU time to the 27 min of the last full run, so a full run on 8 cores should take under 10 min of wall time before the drawn core's extraction. A full run was not made here. These times were taken while other simulations shared the machine (load average about 5.5 on 8 cores), so they are on the high side.
 
 The clean-clone CI run on the drawn core (`.ci/run` with an empty HOME, every configuration, both cells built and extracted by Magic, 30 samples each of the offset and supply-rejection benches) took 549 s of wall time on 8 cores on this machine. The models configuration's spec check took 428 s of it. The benches simulate the merged extraction of the drawn cells, which runs in about one to two times the schematic's time; the sign-off's own extraction of every finger took ten to fourteen times as long (note on the OTA layout).
+
+The clean-clone run after the extraction, mirror and over-range repairs (commit 14d0f68, `.ci/run` with an empty HOME, with the memory bench of two-row transients at five corners added) took 863 s of wall time on 8 cores on this machine. The models configuration's spec check took 561 s of it and its three planted faults 154 s.
