@@ -12,7 +12,7 @@ XMPB vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36
 * VBC
 XMNC vbc vnr vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=9u pd=9u $ 5 uA
 XRBC vdd vrbc vss rppd w=0.5u l=51.5u $ 27 kohm, puts vbc where the output source and its cascode share the headroom at sf_hot
-XMPBC vbc vbc vrbc vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ narrow long diode leaves the output sources about 0.1 V above VDSAT
+XMPBC vbc vbc vrbc vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ narrow long diode; with XRBC it sets vbc for the output sources and cascodes
 
 * REPLICAS
 XMNRP vbp_rep vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 10 uA, a full copy of XMNR, so the replica charges the 10 pF bus in time

@@ -27,7 +27,7 @@ XMNMY vw vy vss vss sg13_lv_nmos w=26u l=2u ng=26 as=7.8p ad=7.8p ps=52u pd=52u 
 XMPW vw vw vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ folds the reference-side copy up
 XMPWM vcmfb vw vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ sources it into vcmfb
 XRD vdd vrd vss rppd w=2u l=67.4u $ ten times the OTA source resistor less 6 %, which centres the common-mode error
-XCRD vdd vrd cap_cmim w=36.5u l=36.5u $ 2 pF across XRD, so the diode keeps its own gm above 6 MHz
+XCRD vdd vrd cap_cmim w=36.5u l=36.5u $ 2 pF across XRD, so the diode keeps its own gm above about 9 MHz
 XMPD vsd vcmfb vrd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u $ same finger and L as the OTA sources, 2 against their 20
 XMPDC vcmfb vbc vsd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=9.6p ad=9.6p ps=48u pd=48u $ one tenth of the OTA cascode at vbc, so the diode sees the sources' VSD
 

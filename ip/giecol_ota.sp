@@ -17,8 +17,9 @@ XMPA4 vda cinp vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=28
 XMPB4 vdb cinn vsp vsp sg13_lv_pmos w=256u l=0.25u ng=32 as=40.8p ad=38.4p ps=282.2u pd=265.6u $ BAAB
 
 * MIRROR A
-* M1 and M2 run at 1.4 times the first cut's current density. The higher VGS1 lifts VD by
-* 25 to 35 mV, so M1 stays near saturation at fs_cold (see the note on the mirror rows). The
+* M1 and M2 run at 1.7 times the first cut's current per W/L. The higher VGS1 lifts VD by
+* 29 to 43 mV, so M1 stays near saturation at fs_cold, and the 1.2 um length keeps the
+* mirrors' flicker current below that of 60u/1u devices (see the note on the mirror rows). The
 * cap from VD to the gate drives the gate above a few MHz, so the starved shifter only sets
 * the DC level (see the note on the shifter headroom).
 XM1A1 vda vga vss vss sg13_lv_nmos w=42u l=1.2u ng=6 as=8.4p ad=6.3p ps=58.4u pd=43.8u $ diode side, half a
