@@ -1,4 +1,4 @@
-* giecol common-mode loop gain with the drawn CMFB: Tian probes in the OTA output lines, amplify phase
+* giecol common-mode loop gain with the drawn CMFB: Tian probes in the OTA output lines, amplify and reset phases
 .include $ROOT/ip/giecol_bias.sp
 .include $ROOT/ip/giecol_ota.sp
 .include $ROOT/ip/giecol_fbnet.sp
@@ -29,6 +29,10 @@ rbleedn cinn outp 1k ac=1e12 noisy=0
 + v(xctrl.xmode_0_dff_p.net4)=0 v(xctrl.xmode_0_dff_p.net6)={vdd} v(xctrl.xmode_0_dff_p.db)={vdd} v(xctrl.xmode_0_dff_p.clkneg)={vdd} v(xctrl.xmode_0_dff_p.clkpos)=0
 + v(xctrl.mode_1)=0 v(xctrl.xmode_1_dff_p.net5)=0 v(xctrl.xmode_1_dff_p.net2)={vdd} v(xctrl.xmode_1_dff_p.net1)={vdd}
 + v(xctrl.xmode_1_dff_p.net4)=0 v(xctrl.xmode_1_dff_p.net6)={vdd} v(xctrl.xmode_1_dff_p.db)={vdd} v(xctrl.xmode_1_dff_p.clkneg)={vdd} v(xctrl.xmode_1_dff_p.clkpos)=0
+* The tie cells hold the flops' reset off. Without their nets set, an input-short flop
+* came out cleared at ss_cold, so they are set as well.
+.nodeset v(xctrl.net)={vdd} v(xctrl.xmode_0_dff_p__1.net2)={vdd} v(xctrl.xmode_0_dff_p__1.net3)=0
++ v(xctrl.net1)={vdd} v(xctrl.xmode_1_dff_p__2.net2)={vdd} v(xctrl.xmode_1_dff_p__2.net3)=0
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
@@ -56,6 +60,7 @@ set num_threads=1
 optran 0 0 0 1n 2u 0
 op
 let vs = v(vdd)
+set vsup = "$&vs"
 let bad = (abs(v(cinp) - v(outn)) gt 0.01) + (abs(v(cinn) - v(outp)) gt 0.01)
 let bad = bad + (v(reset) gt 0.05*vs) + (v(pedestal) lt 0.95*vs) + (v(input_on) lt 0.95*vs)
 echo "op_faults = $&bad"
@@ -64,20 +69,54 @@ if bad gt 0
   quit 1
 end
 
-* COMMON MODE, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* AMPLIFY PHASE, COMMON MODE
 alter vprobep acmag=1
 alter vproben acmag=1
 ac dec 40 100 1g
+set amplify_v = "$curplot"
 alter vprobep acmag=0
 alter vproben acmag=0
 alter iprobep acmag=1
 alter iproben acmag=1
 ac dec 40 100 1g
-let tv = -(ac1.v(outp_o) + ac1.v(outn_o))/(ac1.v(outp) + ac1.v(outn))
-let il = (ac2.i(vprobep) + ac2.i(vproben))/2
+set amplify_i = "$curplot"
+alter iprobep acmag=0
+alter iproben acmag=0
+
+* RESET PHASE
+* The reset switch ties the OTA's gates to its outputs, so the output common mode reaches
+* the input pair in full. The operating point is the first point of a short transient.
+alter vrst dc=$vsup
+tran 0.1n 20n
+let cm = (v(outp)[0] + v(outn)[0])/2
+let bad = (abs(cm - 0.4) gt 0.02) + (abs(v(cinp)[0] - v(outn)[0]) gt 0.01) + (abs(v(cinn)[0] - v(outp)[0]) gt 0.01)
+let bad = bad + (v(reset)[0] lt 0.95*$vsup) + (v(pedestal)[0] gt 0.05*$vsup)
+echo "reset_op_faults = $&bad"
+if bad gt 0
+  echo "reset-phase operating point check failed, no loop gain written"
+  quit 1
+end
+alter vprobep acmag=1
+alter vproben acmag=1
+ac dec 40 100 1g
+set reset_v = "$curplot"
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iprobep acmag=1
+alter iproben acmag=1
+ac dec 40 100 1g
+set reset_i = "$curplot"
+
+* LOOP GAINS, T = (Tv Ti - 1)/(Tv + Ti + 2)
+let tv = -({$amplify_v}.v(outp_o) + {$amplify_v}.v(outn_o))/({$amplify_v}.v(outp) + {$amplify_v}.v(outn))
+let il = ({$amplify_i}.i(vprobep) + {$amplify_i}.i(vproben))/2
 let ti = (1 - il)/il
 let t_cm = (tv*ti - 1)/(tv + ti + 2)
-settype notype t_cm
-write loop.raw t_cm
+let tv = -({$reset_v}.v(outp_o) + {$reset_v}.v(outn_o))/({$reset_v}.v(outp) + {$reset_v}.v(outn))
+let il = ({$reset_i}.i(vprobep) + {$reset_i}.i(vproben))/2
+let ti = (1 - il)/il
+let t_cm_reset = (tv*ti - 1)/(tv + ti + 2)
+settype notype t_cm t_cm_reset
+write loop.raw t_cm t_cm_reset
 .endc
 .end

@@ -33,6 +33,10 @@ vswingn bleedn outp dc 0
 + v(xctrl.xmode_0_dff_p.net4)=0 v(xctrl.xmode_0_dff_p.net6)={vdd} v(xctrl.xmode_0_dff_p.db)={vdd} v(xctrl.xmode_0_dff_p.clkneg)={vdd} v(xctrl.xmode_0_dff_p.clkpos)=0
 + v(xctrl.mode_1)=0 v(xctrl.xmode_1_dff_p.net5)=0 v(xctrl.xmode_1_dff_p.net2)={vdd} v(xctrl.xmode_1_dff_p.net1)={vdd}
 + v(xctrl.xmode_1_dff_p.net4)=0 v(xctrl.xmode_1_dff_p.net6)={vdd} v(xctrl.xmode_1_dff_p.db)={vdd} v(xctrl.xmode_1_dff_p.clkneg)={vdd} v(xctrl.xmode_1_dff_p.clkpos)=0
+* The tie cells hold the flops' reset off. Without their nets set, an input-short flop
+* came out cleared at ss_cold, so they are set as well.
+.nodeset v(xctrl.net)={vdd} v(xctrl.xmode_0_dff_p__1.net2)={vdd} v(xctrl.xmode_0_dff_p__1.net3)=0
++ v(xctrl.net1)={vdd} v(xctrl.xmode_1_dff_p__2.net2)={vdd} v(xctrl.xmode_1_dff_p__2.net3)=0
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * INPUT-SHORT MODE
@@ -56,6 +60,8 @@ vswingn_s bleedn_s outp_s dc 0
 + v(xctrl_s.xmode_0_dff_p.net4)={vdd} v(xctrl_s.xmode_0_dff_p.net6)=0 v(xctrl_s.xmode_0_dff_p.db)=0 v(xctrl_s.xmode_0_dff_p.clkneg)={vdd} v(xctrl_s.xmode_0_dff_p.clkpos)=0
 + v(xctrl_s.mode_1)=0 v(xctrl_s.xmode_1_dff_p.net5)=0 v(xctrl_s.xmode_1_dff_p.net2)={vdd} v(xctrl_s.xmode_1_dff_p.net1)={vdd}
 + v(xctrl_s.xmode_1_dff_p.net4)=0 v(xctrl_s.xmode_1_dff_p.net6)={vdd} v(xctrl_s.xmode_1_dff_p.db)={vdd} v(xctrl_s.xmode_1_dff_p.clkneg)={vdd} v(xctrl_s.xmode_1_dff_p.clkpos)=0
+.nodeset v(xctrl_s.net)={vdd} v(xctrl_s.xmode_0_dff_p__1.net2)={vdd} v(xctrl_s.xmode_0_dff_p__1.net3)=0
++ v(xctrl_s.net1)={vdd} v(xctrl_s.xmode_1_dff_p__2.net2)={vdd} v(xctrl_s.xmode_1_dff_p__2.net3)=0
 .nodeset v(outp_s)=0.4 v(outn_s)=0.4 v(cinp_s)=0.4 v(cinn_s)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS
@@ -112,8 +118,8 @@ set idd_ota_max = 0.98e-3
 * AMPLIFY PHASE: BALANCED, LOW END, HIGH END
 * Each point moves the bleed offsets by half the differential output, so outp - outn
 * ends at twice the offset. Point k runs four analyses, ac(4k+1) to ac(4k+4): voltage and
-* current injection differentially in both copies at once, then in common mode in the
-* normal copy. Its loop gains go to loop_k.raw.
+* current injection differentially in both copies at once, then in common mode in both
+* copies at once. Its loop gains go to loop_k.raw.
 set index = 0
 foreach half 0 -0.125 0.125
   let minus = -$half
@@ -173,18 +179,28 @@ foreach half 0 -0.125 0.125
   alter iproben_s acmag=0
   alter iproben acphase=0
   alter vproben acphase=0
+  alter iproben_s acphase=0
+  alter vproben_s acphase=0
   alter iprobep acmag=0
   alter iproben acmag=0
   alter vprobep acmag=1
   alter vproben acmag=1
+  alter vprobep_s acmag=1
+  alter vproben_s acmag=1
   ac dec 40 100 1g
   alter vprobep acmag=0
   alter vproben acmag=0
+  alter vprobep_s acmag=0
+  alter vproben_s acmag=0
   alter iprobep acmag=1
   alter iproben acmag=1
+  alter iprobep_s acmag=1
+  alter iproben_s acmag=1
   ac dec 40 100 1g
   alter iprobep acmag=0
   alter iproben acmag=0
+  alter iprobep_s acmag=0
+  alter iproben_s acmag=0
 
   * LOOP GAINS, T = (Tv Ti - 1)/(Tv + Ti + 2)
   let run = 4*$index
@@ -208,16 +224,24 @@ foreach half 0 -0.125 0.125
   let il = (ac{$cirun}.i(vprobep) + ac{$cirun}.i(vproben))/2
   let ti = (1 - il)/il
   let t_cm = (tv*ti - 1)/(tv + ti + 2)
+  let tv = -(ac{$cvrun}.v(outp_o_s) + ac{$cvrun}.v(outn_o_s))/(ac{$cvrun}.v(outp_s) + ac{$cvrun}.v(outn_s))
+  let il = (ac{$cirun}.i(vprobep_s) + ac{$cirun}.i(vproben_s))/2
+  let ti = (1 - il)/il
+  let t_cm_short = (tv*ti - 1)/(tv + ti + 2)
   let a_ol = (ac{$vrun}.v(outp_o) - ac{$vrun}.v(outn_o))/(ac{$vrun}.v(cinp) - ac{$vrun}.v(cinn))
-  settype notype t_dm t_short t_cm a_ol
-  write loop_{$index}.raw t_dm t_short t_cm a_ol
+  settype notype t_dm t_short t_cm t_cm_short a_ol
+  write loop_{$index}.raw t_dm t_short t_cm t_cm_short a_ol
   let index = $index + 1
   set index = "$&index"
 end
 
 * RESET PHASE, BALANCED
+* The reset switch ties the OTA's gates to its outputs, so the output common mode reaches
+* the input pair in full. The common-mode loop is read here as well as in the amplify phase.
 alter vswingp dc=0
 alter vswingn dc=0
+alter vswingp_s dc=0
+alter vswingn_s dc=0
 alter vrst dc=$vsup
 tran 0.1n 20n
 let cm = (v(outp)[0] + v(outn)[0])/2
@@ -225,30 +249,69 @@ let dm = v(outp)[0] - v(outn)[0]
 let vsg_cmfb = v(vdd)[0] - v(vcmfb)[0]
 let idd_ota = 0
 meas tran idd_ota avg i(vidd_ota) from=10n to=20n
+let cm_s = (v(outp_s)[0] + v(outn_s)[0])/2
+let dm_s = v(outp_s)[0] - v(outn_s)[0]
+let vsg_cmfb_s = v(vdd)[0] - v(vcmfb_s)[0]
+let idd_ota_s = 0
+meas tran idd_ota_s avg i(vidd_ota_s) from=10n to=20n
 let bad = (abs(cm - 0.4) gt 0.02) + (abs(dm) gt 0.01)
 let bad = bad + outside(vsg_cmfb, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota, $idd_ota_min, $idd_ota_max)
+let bad = bad + (abs(cm_s - 0.4) gt 0.02) + (abs(dm_s) gt 0.01)
+let bad = bad + outside(vsg_cmfb_s, $vsg_cmfb_min, $vsg_cmfb_max) + outside(idd_ota_s, $idd_ota_min, $idd_ota_max)
 let bad = bad + (v(reset)[0] lt 0.95*$vsup) + (v(pedestal)[0] gt 0.05*$vsup)
-echo "reset-phase operating point: common mode $&cm V, differential $&dm V, vdd - vcmfb $&vsg_cmfb V, OTA supply $&idd_ota A, $&bad faults"
+let bad = bad + (v(reset_s)[0] lt 0.95*$vsup) + (v(pedestal_s)[0] gt 0.05*$vsup) + (v(short_s)[0] lt 0.95*$vsup)
+echo "reset-phase operating point: common mode $&cm and $&cm_s V, differential $&dm and $&dm_s V, vdd - vcmfb $&vsg_cmfb and $&vsg_cmfb_s V, OTA supply $&idd_ota and $&idd_ota_s A, $&bad faults"
 if bad gt 0
   echo "reset-phase operating point check failed, no loop gain written"
   quit 1
 end
 echo "op_faults = 0"
+
+* DIFFERENTIAL, NORMAL COPY
 alter vprobep acmag=1
 alter vproben acmag=1
 alter vproben acphase=180
 ac dec 40 100 1g
 alter vprobep acmag=0
 alter vproben acmag=0
+alter vproben acphase=0
 alter iprobep acmag=1
 alter iproben acmag=1
 alter iproben acphase=180
 ac dec 40 100 1g
+alter iprobep acmag=0
+alter iproben acmag=0
+alter iproben acphase=0
+
+* COMMON MODE, BOTH COPIES AT ONCE
+alter vprobep acmag=1
+alter vproben acmag=1
+alter vprobep_s acmag=1
+alter vproben_s acmag=1
+ac dec 40 100 1g
+alter vprobep acmag=0
+alter vproben acmag=0
+alter vprobep_s acmag=0
+alter vproben_s acmag=0
+alter iprobep acmag=1
+alter iproben acmag=1
+alter iprobep_s acmag=1
+alter iproben_s acmag=1
+ac dec 40 100 1g
+
 let tv = -(ac13.v(outp_o) - ac13.v(outn_o))/(ac13.v(outp) - ac13.v(outn))
 let il = (ac14.i(vprobep) - ac14.i(vproben))/2
 let ti = (1 - il)/il
 let t_reset = (tv*ti - 1)/(tv + ti + 2)
-settype notype t_reset
-write loop_reset.raw t_reset
+let tv = -(ac15.v(outp_o) + ac15.v(outn_o))/(ac15.v(outp) + ac15.v(outn))
+let il = (ac16.i(vprobep) + ac16.i(vproben))/2
+let ti = (1 - il)/il
+let t_cm_reset = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac15.v(outp_o_s) + ac15.v(outn_o_s))/(ac15.v(outp_s) + ac15.v(outn_s))
+let il = (ac16.i(vprobep_s) + ac16.i(vproben_s))/2
+let ti = (1 - il)/il
+let t_cm_reset_short = (tv*ti - 1)/(tv + ti + 2)
+settype notype t_reset t_cm_reset t_cm_reset_short
+write loop_reset.raw t_reset t_cm_reset t_cm_reset_short
 .endc
 .end

@@ -26,6 +26,10 @@ vswingn bleedn outp dc 0
 + v(xctrl.xmode_0_dff_p.net4)=0 v(xctrl.xmode_0_dff_p.net6)={vdd} v(xctrl.xmode_0_dff_p.db)={vdd} v(xctrl.xmode_0_dff_p.clkneg)={vdd} v(xctrl.xmode_0_dff_p.clkpos)=0
 + v(xctrl.mode_1)=0 v(xctrl.xmode_1_dff_p.net5)=0 v(xctrl.xmode_1_dff_p.net2)={vdd} v(xctrl.xmode_1_dff_p.net1)={vdd}
 + v(xctrl.xmode_1_dff_p.net4)=0 v(xctrl.xmode_1_dff_p.net6)={vdd} v(xctrl.xmode_1_dff_p.db)={vdd} v(xctrl.xmode_1_dff_p.clkneg)={vdd} v(xctrl.xmode_1_dff_p.clkpos)=0
+* The tie cells hold the flops' reset off. Without their nets set, an input-short flop
+* came out cleared at ss_cold, so they are set as well.
+.nodeset v(xctrl.net)={vdd} v(xctrl.xmode_0_dff_p__1.net2)={vdd} v(xctrl.xmode_0_dff_p__1.net3)=0
++ v(xctrl.net1)={vdd} v(xctrl.xmode_1_dff_p__2.net2)={vdd} v(xctrl.xmode_1_dff_p__2.net3)=0
 .nodeset v(outp)=0.4 v(outn)=0.4 v(cinp)=0.4 v(cinn)=0.4
 
 * SUPPLY, REFERENCES, PIXEL AND LOADS

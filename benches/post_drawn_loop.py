@@ -10,11 +10,16 @@ from giecol.rawfile import read_raw
 
 
 def measure():
-    if len(sys.argv) != 3:
-        raise MeasureError("usage: post_drawn_loop.py LOOP_VECTOR FIGURE")
-    vector, figure = sys.argv[1:]
+    if len(sys.argv) < 3:
+        raise MeasureError("usage: post_drawn_loop.py LOOP_VECTOR [LOOP_VECTOR ...] FIGURE")
+    *vectors, figure = sys.argv[1:]
     raw = read_raw(run_dir() / "loop.raw")
-    return {figure: loop_margins(*raw.with_scale(vector))["phase_margin"]}
+    margins = {vector: loop_margins(*raw.with_scale(vector))["phase_margin"] for vector in vectors}
+    worst = min(margins, key=margins.get)
+    if len(vectors) > 1:
+        print("post_drawn_loop.py: " + ", ".join(f"{vector} {margin:.2f} deg" for vector, margin in margins.items())
+              + f"; {figure} is {worst}'s", file=sys.stderr)
+    return {figure: margins[worst]}
 
 
 if __name__ == "__main__":

@@ -17,13 +17,17 @@ SWING_ENDS = ("low", "high")
 def measure():
     folder = run_dir()
     raws = {point: read_raw(folder / f"loop_{index}.raw") for index, point in enumerate(POINTS)}
-    reset = loop_margins(*read_raw(folder / "loop_reset.raw").with_scale("t_reset"))
+    reset_raw = read_raw(folder / "loop_reset.raw")
+    reset = loop_margins(*reset_raw.with_scale("t_reset"))
+    reset_common = min(loop_margins(*reset_raw.with_scale(vector))["phase_margin"]
+                       for vector in ("t_cm_reset", "t_cm_reset_short"))
 
     # EVERY POINT
     amplify, common, short, a0, abeta = {}, {}, {}, {}, {}
     for point, raw in raws.items():
         amplify[point] = loop_margins(*raw.with_scale("t_dm"))
-        common[point] = loop_margins(*raw.with_scale("t_cm"))
+        common[point] = min(loop_margins(*raw.with_scale(vector))["phase_margin"]
+                            for vector in ("t_cm", "t_cm_short"))
         short[point] = loop_margins(*raw.with_scale("t_short"))
         a0[point] = 20 * np.log10(abs(raw.with_scale("a_ol")[1][0]))
         abeta[point] = plateau_gain(*raw.with_scale("t_dm"))
@@ -38,7 +42,9 @@ def measure():
         "gm_db": min(margins["gain_margin"] for margins in amplify.values()),
         "ugf_mhz": amplify[worst]["unity_frequency"] * 1e-6,
         "reset_pm_deg": reset["phase_margin"],
-        "cm_pm_deg": min(margins["phase_margin"] for margins in common.values()),
+        "cm_pm_deg": min(min(common.values()), reset_common),
+        "cm_amplify_pm_deg": min(common.values()),
+        "cm_reset_pm_deg": reset_common,
         "pm_short_deg": min(margins["phase_margin"] for margins in short.values()),
         "a0_db": min(a0.values()),
         "abeta_db": min(abeta[point] for point in SWING_ENDS),

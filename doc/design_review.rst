@@ -6,7 +6,7 @@ review of the plan added four cases (C1 to C4). The first landing and the plan r
 noise were read again, which added D1 to D12. The drawn core and the plan for the
 programmable gain were read with runs, which added D13 to D25. D21, D22, D24 and D25 belong
 to the programmable gain, which is not built yet and stands on the pending list, so they
-have no row here. The table keeps each failing case, its
+have no row here. Runs of the repaired design added L1. The table keeps each failing case, its
 severity, what the design does about it, and the run or test in this repository that
 shows it. Every bench named here is run by ``signoff run signoff/giecol.toml`` at the
 five corners unless a row says otherwise. Figures live in the README's results table.
@@ -303,9 +303,15 @@ five corners unless a row says otherwise. Figures live in the README's results t
        +17.7 mV (ff_hot).
      - serious
      - The mirror was mended first, the common-mode loop's DC gain raised by 1.44 times at
-       ss_cold with wcs passives, and the balance centred with XRD, for -13.7 to +13.9 mV
-       on the extracted core (note on the CMFB balance).
+       ss_cold with wcs passives, and the balance centred with XRD (note on the CMFB
+       balance).
      - ``row`` (row ``output_common_mode``) at the five corners.
+   * - L1
+     - The common-mode margin was read in the amplify phase only. Reset and input-short
+       mode read 40.5 deg at ff_hot.
+     - serious
+     - 20 pF on vbp, CMFB term 2.25 and 1.05, no XCRD.
+     - ``loop`` and ``cmfb_loop``, row ``cmfb_phase_margin``.
 
 The reviewers also worked through cases that they found sound: the tail and pair headroom at
 ss_cold, the NMOS half of each switch at ss_cold, the reset switch's leakage at ff_hot, the

@@ -8,6 +8,11 @@ XMNR vnr vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u 
 * VBP
 XMNB vbp vnr vss vss sg13_lv_nmos w=12u l=2u ng=6 as=3.6p ad=3.6p ps=18u pd=18u $ 10 uA
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 as=7.2p ad=7.2p ps=36u pd=36u $ 1.67 uA a 4 um finger, the unit of every vbp source
+* The tail's gate-drain capacitance carries the pair's common source, which follows the
+* outputs in reset, into vbp and back into the tail current, which cost the CM loop about
+* 5 deg in reset. 20 pF holds vbp at a few MHz. It goes to vss, because to vdd it held every
+* vbp source off after power-up until the 10 uA sink had discharged it.
+XCBP vbp vss cap_cmim w=115.4u l=115.4u $ 20 pF
 
 * VBC
 XMNC vbc vnr vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.8p ad=1.8p ps=9u pd=9u $ 5 uA

@@ -11,10 +11,10 @@ set wt 4.0     ;# tail finger, l = 0.5
 set wd 5.0     ;# DDA finger, l = 0.5
 set wp 8.0     ;# folding mirror and vcmfb diode finger, l = 0.5
 set x0 16.0    ;# left edge of every row
-set load_rows {12 12 11 11 12}  ;# units of two fingers a row, 58 in all
-set single_row -1               ;# the row that also holds odd XMNM and XMNMY fingers, none while both are even
-set cap_w 36.5                  ;# XCFA, XCFB, XCRD
-set l_rd 67.4                   ;# XRD, w = 2
+set load_rows {11 10 10 10 11}  ;# units of two fingers a row, 52 in all
+set single_row 2                ;# the row that also holds the odd XMNM and XMNMY fingers
+set cap_w 36.5                  ;# XCFA, XCFB
+set l_rd 65.5                   ;# XRD, w = 2
 
 # The capacitors lie over the device bands in two columns, the resistor XRD and
 # the vrd and vdd trunks in a column of their own on the right
@@ -87,7 +87,7 @@ set yb 1.6
 
 # NMOS LOADS
 # One even spread of all units, cut into rows, every other row reversed
-set order [spread {M 25 X 10 Y 10 W 13}]
+set order [spread {M 22 X 10 Y 10 W 10}]
 set row 0
 foreach n $load_rows {
     set units [lrange $order 0 [expr {$n - 1}]]
@@ -216,7 +216,7 @@ set yb [expr {max($yb, $yhigh + 0.5)}]
 
 # CAPACITORS
 # XCFA and XCFB side by side over the loads, bottom plates joined on metal5 to
-# vcmfb, top plates on TopMetal1 to the output trunks. XCRD above them, across XRD.
+# vcmfb, top plates on TopMetal1 to the output trunks
 proc topvia {x y} {
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -237,10 +237,8 @@ proc capacitor {inst xc yc} {
 }
 
 set yc1 [expr {2.0 + $plate}]
-set yc2 [expr {$yc1 + 2 * $plate + 6.0}]
 capacitor XCFA $xa $yc1
 capacitor XCFB $xb $yc1
-capacitor XCRD $xb $yc2
 
 set ybot [expr {$yc1 - $plate + 0.5}]
 rect metal5 [expr {$trunk(vcmfb) - 0.5}] [expr {$ybot - 0.5}] [expr {$xb + $plate}] [expr {$ybot + 0.5}]
@@ -255,15 +253,7 @@ reach outn $yn
 topvia $trunk(outn) $yn
 rect metal6 [expr {$trunk(outn) - 1.0}] [expr {$yn - 1.0}] [expr {$xb + 1.0}] [expr {$yn + 1.0}]
 rect metal6 [expr {$xb - 1.0}] $yc1 [expr {$xb + 1.0}] [expr {$yn + 1.0}]
-
-set ybot2 [expr {$yc2 - $plate + 0.5}]
-rect metal5 [expr {$xb - $plate}] [expr {$ybot2 - 0.5}] [expr {$x_rd + 0.5}] [expr {$ybot2 + 0.5}]
-reach vrd $ybot2
-via 4 $x_rd $ybot2
-reach vdd $yc2
-topvia $trunk(vdd) $yc2
-rect metal6 [expr {$xb - 1.0}] [expr {$yc2 - 1.0}] [expr {$trunk(vdd) + 1.0}] [expr {$yc2 + 1.0}]
-set yb [expr {max($yb, $yc2 + $plate + 1.0)}]
+set yb [expr {max($yb, $yn + 2.0)}]
 
 draw_trunks
 

@@ -162,7 +162,7 @@ TABLE_ROWS = (
     ("Differential loop phase margin", "phase_margin", "deg", "extracted core"),
     ("Differential loop gain margin", "gain_margin", "dB", "extracted core"),
     ("Reset-phase loop phase margin", "reset_phase_margin", "deg", "extracted core"),
-    ("Common-mode loop phase margin", "cmfb_phase_margin", "deg", "extracted core"),
+    ("Common-mode loop phase margin, both phases and modes", "cmfb_phase_margin", "deg", "extracted core"),
     ("Open-loop gain", "open_loop_gain", "dB", "extracted core"),
     ("Supply rejection at 100 kHz", "supply_rejection", "dB", "extracted core"),
     ("Start-up time", "startup", "us", "extracted core"),

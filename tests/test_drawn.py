@@ -23,6 +23,29 @@ def test_common_mode_margin(tmp_path):
     assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 30e6)[0], abs=0.5)
 
 
+@pytest.mark.parametrize("vectors", [["t_cm", "t_cm_reset"], ["t_cm_reset", "t_cm"]])
+def test_common_mode_margin_worst_of_both_phases(tmp_path, vectors):
+    values = figures(run(POST, bench_folder(tmp_path, loop="loop.raw"), [*vectors, "cm_pm_deg"]))
+    assert list(values) == ["cm_pm_deg"]
+    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 20e6)[0], abs=0.5)
+
+
+def test_common_mode_margin_amplify_phase_worst(tmp_path):
+    f = np.logspace(2, 9, 71)
+    write_raw(tmp_path / "loop.raw", [("AC Analysis", [
+        ("frequency", "frequency", f + 0j),
+        ("t_cm", "voltage", 1e3 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 12e6))),
+        ("t_cm_reset", "voltage", 1e3 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 40e6))),
+    ])])
+    values = figures(run(POST, tmp_path, ["t_cm", "t_cm_reset", "cm_pm_deg"]))
+    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 12e6)[0], abs=0.5)
+
+
+def test_missing_vector_fails(tmp_path):
+    result = run(POST, bench_folder(tmp_path, loop="loop.raw"), ["t_cm", "t_cm_short", "cm_pm_deg"])
+    assert result.returncode != 0 and "t_cm_short" in result.stderr
+
+
 def test_differential_margin(tmp_path):
     values = figures(run(POST, bench_folder(tmp_path, loop="loop.raw"), ["t_dm", "pm_deg"]))
     assert values["pm_deg"] == pytest.approx(two_pole_margin(1e4, 1e3, 10e6)[0], abs=0.2)

@@ -186,9 +186,9 @@ def test_startup_three_runs(tmp_path):
 
 
 # LOOP
-def loop_folder(tmp_path, swap_ends=False):
+def loop_folder(tmp_path, swap_ends=False, reset="loop_reset"):
     names = {"loop_0": "loop_0", "loop_1": "loop_2" if swap_ends else "loop_1",
-             "loop_2": "loop_1" if swap_ends else "loop_2", "loop_reset": "loop_reset"}
+             "loop_2": "loop_1" if swap_ends else "loop_2", "loop_reset": reset}
     return bench_folder(tmp_path, **{name: f"{case}.raw" for name, case in names.items()})
 
 
@@ -206,7 +206,10 @@ def test_loop_worst_over_the_swing(tmp_path, swap_ends):
                                                for a0, f1, f2 in (point["t_dm"] for point in points)), abs=0.01)
     x = math.sqrt(2 ** (2 / 3) - 1)
     assert values["reset_pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.5)
-    assert values["cm_pm_deg"] == pytest.approx(min(two_pole_margin(*point["t_cm"])[0] for point in points), abs=0.5)
+    amplify_cm = min(two_pole_margin(*point[key])[0] for point in points for key in ("t_cm", "t_cm_short"))
+    assert values["cm_amplify_pm_deg"] == pytest.approx(amplify_cm, abs=0.5)
+    assert values["cm_reset_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, 15e6)[0], abs=0.5)
+    assert values["cm_pm_deg"] == values["cm_reset_pm_deg"]
     assert values["pm_short_deg"] == pytest.approx(min(two_pole_margin(*point["t_short"])[0] for point in points),
                                                    abs=0.5)
     assert values["a0_db"] == pytest.approx(20 * math.log10(1000 / abs(1 + 0.1j)), abs=0.01)
@@ -214,6 +217,25 @@ def test_loop_worst_over_the_swing(tmp_path, swap_ends):
     # the balanced point has the lowest A beta but is not a swing end
     assert values["abeta_db"] == pytest.approx(20 * math.log10(80), abs=0.01)
     assert values["abeta_balanced_db"] == pytest.approx(20 * math.log10(60), abs=0.01)
+
+
+@pytest.mark.parametrize("reset, worst_pole", [("loop_reset", 15e6), ("loop_reset_short_worst", 15e6),
+                                                ("loop_reset_mild", 25e6)])
+def test_loop_common_mode_worst_of_both_phases_and_modes(tmp_path, reset, worst_pole):
+    values = figures(run("benches/post_loop.py", loop_folder(tmp_path, reset=reset)))
+    assert values["cm_pm_deg"] == pytest.approx(two_pole_margin(1e3, 1e4, worst_pole)[0], abs=0.5)
+    assert values["cm_pm_deg"] == min(values["cm_amplify_pm_deg"], values["cm_reset_pm_deg"])
+
+
+def test_loop_without_reset_common_mode_fails(tmp_path):
+    from make_cases import three_pole
+
+    folder = loop_folder(tmp_path)
+    f = np.logspace(2, 9, 141)
+    write_raw(folder / "loop_reset.raw", [("AC Analysis", [("frequency", "frequency", f + 0j),
+                                                           ("t_reset", "notype", three_pole(f, 2.0, 10e6))])])
+    result = run("benches/post_loop.py", folder)
+    assert result.returncode != 0 and "t_cm_reset" in result.stderr
 
 
 def test_loop_worst_points_differ():

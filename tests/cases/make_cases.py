@@ -175,9 +175,21 @@ def three_pole(f, a0, fp):
 # Each point of the loop bench gets its own loop gains, and each figure is worst at a
 # different point, so the post script must take the worst of each separately.
 LOOP_POINTS = {
-    "loop_0": {"t_dm": (60, 100e3, 40e6), "t_short": (1e4, 1e3, 8e6), "t_cm": (1e3, 1e4, 60e6), "a_ol": 2000.0},
-    "loop_1": {"t_dm": (80, 100e3, 6e6), "t_short": (1e4, 1e3, 40e6), "t_cm": (1e3, 1e4, 50e6), "a_ol": 3000.0},
-    "loop_2": {"t_dm": (150, 100e3, 20e6), "t_short": (1e4, 1e3, 60e6), "t_cm": (1e3, 1e4, 30e6), "a_ol": 1000.0},
+    "loop_0": {"t_dm": (60, 100e3, 40e6), "t_short": (1e4, 1e3, 8e6), "t_cm": (1e3, 1e4, 60e6),
+               "t_cm_short": (1e3, 1e4, 40e6), "a_ol": 2000.0},
+    "loop_1": {"t_dm": (80, 100e3, 6e6), "t_short": (1e4, 1e3, 40e6), "t_cm": (1e3, 1e4, 50e6),
+               "t_cm_short": (1e3, 1e4, 25e6), "a_ol": 3000.0},
+    "loop_2": {"t_dm": (150, 100e3, 20e6), "t_short": (1e4, 1e3, 60e6), "t_cm": (1e3, 1e4, 30e6),
+               "t_cm_short": (1e3, 1e4, 45e6), "a_ol": 1000.0},
+}
+
+# Second poles of the reset phase's common-mode loops, normal and input-short. The first
+# two cases put the worst common-mode margin of the bench in the reset phase, once in
+# each mode; the last leaves the amplify phase's 25 MHz the worst.
+LOOP_RESETS = {
+    "loop_reset": (15e6, 20e6),
+    "loop_reset_short_worst": (20e6, 15e6),
+    "loop_reset_mild": (80e6, 70e6),
 }
 
 
@@ -189,13 +201,17 @@ def loop_plot(point):
         ("t_dm", "notype", two_pole(f, *poles["t_dm"])),
         ("t_short", "notype", two_pole(f, *poles["t_short"])),
         ("t_cm", "notype", two_pole(f, *poles["t_cm"])),
+        ("t_cm_short", "notype", two_pole(f, *poles["t_cm_short"])),
         ("a_ol", "notype", two_pole(f, poles["a_ol"], 1e3, 100e6)),
     ])
 
 
-def loop_reset_plot():
+def loop_reset_plot(case="loop_reset"):
     f = np.logspace(2, 9, 141)
-    return ("AC Analysis", [("frequency", "frequency", f + 0j), ("t_reset", "notype", three_pole(f, 2.0, 10e6))])
+    normal, short = LOOP_RESETS[case]
+    return ("AC Analysis", [("frequency", "frequency", f + 0j), ("t_reset", "notype", three_pole(f, 2.0, 10e6)),
+                            ("t_cm_reset", "notype", two_pole(f, 1e3, 1e4, normal)),
+                            ("t_cm_reset_short", "notype", two_pole(f, 1e3, 1e4, short))])
 
 
 # NOISE
@@ -205,6 +221,7 @@ def drawn_loop_plot():
         ("frequency", "frequency", f + 0j),
         ("t_dm", "voltage", two_pole(f, 1e4, 1e3, 10e6)),
         ("t_cm", "voltage", two_pole(f, 1e3, 1e4, 30e6)),
+        ("t_cm_reset", "voltage", two_pole(f, 1e3, 1e4, 20e6)),
     ])
 
 
@@ -354,7 +371,8 @@ def main():
     write_raw(HERE / "startup_no_reset.raw", [startup_plot([("ramp", 1e-6, 1e-6), ("pre", 0.5e-6, 0.0)])])
     for point in LOOP_POINTS:
         write_raw(HERE / f"{point}.raw", [loop_plot(point)])
-    write_raw(HERE / "loop_reset.raw", [loop_reset_plot()])
+    for case in LOOP_RESETS:
+        write_raw(HERE / f"{case}.raw", [loop_reset_plot(case)])
     write_raw(HERE / "loop.raw", [drawn_loop_plot()])
     write_raw(HERE / "noise.raw", [noise_plot()])
     write_raw(HERE / "noise_ascii.raw", [noise_plot()], ascii=True)

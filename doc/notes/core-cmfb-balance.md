@@ -65,7 +65,7 @@ Steps, each the row bench at the five corners, signed error from fs_cold to ff_h
 | the same with 3 pF of feedforward a side | | | not measurable |
 | difference term 2.5 and 1.3 (50 and 26), 2 pF, XRD 6 % short | -14.4 mV | +13.2 mV | 52.9 deg |
 
-The last line is the design. On the extracted core it reads -13.7 mV at fs_cold and +13.9 mV at ff_hot (`signoff sim signoff/giecol.toml row --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`).
+The last line was the design of this round. On the extracted core it read -13.7 mV at fs_cold and +13.9 mV at ff_hot (`signoff sim signoff/giecol.toml row --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`). The common-mode margin in reset later took the term down to 2.25 and 1.05 and removed the 2 pF across XRD (note on the common-mode margin in reset).
 
 The DC gain of the common-mode loop, read from the loop bench's t_cm at 100 Hz on the schematic at ss_cold (wcs passives), rose from 48.3 dB on the landed design to 51.5 dB, 1.44 times, at the balanced point, and from 47.9 to 50.9 dB at the swing ends. At fs_cold the landed design cannot be compared this way, because its operating point there fails the bench's 20 mV check. Most of the rise comes from the longer mirror devices (higher output resistance at the outputs) and the rest from the difference term.
 
@@ -81,4 +81,4 @@ The gain plan asks for 3 pF of feedforward a side for gain 1. With it, the loop 
 | source resistors 1 kohm | flat | 63.4 |
 | difference term 2.75 and 1.55 | 59.0 dB at 560 kHz | 46.8 |
 
-The resonance grows with the feedforward and with the difference term, and the lower source resistors damp it. The closed loop stayed stable in every row transient. We kept 2 pF and the smaller difference term. On the final design t_cm rises at most 1.1 dB above its 100 Hz value below 2 MHz, over the five corners and three points of the loop bench on the extracted core. Sizing the common-mode compensation for gain 1 has to deal with this peak first.
+The resonance grows with the feedforward and with the difference term, and the lower source resistors damp it. The closed loop stayed stable in every row transient. We kept 2 pF and the smaller difference term. On that design t_cm rose at most 1.1 dB above its 100 Hz value below 2 MHz, over the five corners and three points of the loop bench on the extracted core. Sizing the common-mode compensation for gain 1 has to deal with this peak first.

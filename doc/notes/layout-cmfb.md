@@ -15,7 +15,7 @@ Every device row is one generator cell with its fingers' gates contacted at the 
 | tails | the four tails as two-finger units A1 A2 B1 B2 B2 B1 A2 A1, a dummy at each end, on the vdd well |
 | fold and diode | XMPW and XMPWM in one diffusion (W WM WM W W WM WM W), XMPD and XMPDC in another (D C C C C D, vrd at both ends), XMPZ |
 
-The three 2 pF capacitors lie over the device bands. XCFA and XCFB sit side by side over the loads, with their bottom plates joined on Metal5 to the vcmfb trunk and their top plates on TopMetal1 to the outp and outn trunks. XCRD sits above XCFB. XRD (2 um by 97 um) runs along y in a column of its own on the right edge, with a Metal4 trunk for vrd over it and one for vdd beside it. The vrd trunk joins XRD's lower head, the vrd bus of the diode row and the bottom plate of XCRD. The vdd trunk joins the fold row's tap strip, XRD's upper head and the top plate of XCRD.
+The two 2 pF capacitors lie over the device bands. XCFA and XCFB sit side by side over the loads, with their bottom plates joined on Metal5 to the vcmfb trunk and their top plates on TopMetal1 to the outp and outn trunks. XRD (2 um by 65.5 um) runs along y in a column of its own on the right edge, with a Metal4 trunk for vrd over it and one for vdd beside it. The vrd trunk joins XRD's lower head and the vrd bus of the diode row. The vdd trunk joins the fold row's tap strip and XRD's upper head.
 
 The n-taps of the two PMOS bands are joined by a Metal1 spine at x = 15 um, which carries the vdd label. Every NMOS row has its own p-tap strip 0.6 um below its diffusion, and the strips run into the left side of the ring and stop 1.8 um short of XRD.
 
