@@ -101,7 +101,7 @@ The project's own rows from the same run:
 | model row-sample error at 250 ns | -2 to 1 % | -1.02 % | ff_hot | model | model | met |
 | model SNR over 4096 samples | at least 60.72 dB | 64.6 dB | sf_hot | model | model | met |
 
-The mirror ratio and the VD rows miss at the skewed corners for a reason the sizes cannot remove: VD carries VGS1 - VSG3 and with it the N/P skew, while VD2 holds only like-device differences. The note on the mirror rows records the five attempts with their figures. The same skew is the only miss at the crossings (doc/crossings.md, `make crossings`).
+The mirror ratio and the VD rows miss at the skewed corners for a reason the sizes cannot remove: VD carries VGS1 - VSG3 and with it the N/P skew, while VD2 holds only like-device differences. The note on the mirror rows records the five attempts with their figures. The same skew, and at the hot crossings the same loop gain at the 0.275 V end, are the only misses at the crossings (doc/crossings.md, `make crossings`), where the common-mode margin reads 49.2 deg or more.
 
 The model (`giecol/model.py`) predicts the row sample from A0, the loop's measured shape with its pole-zero doublet, the slew rate, the input RC, the fitted noise density, the offset and the common-mode error, each read by the `model` bench from block simulations at the corner. It follows the transistor row within 4.1 % at tt (note on the model). Its SNR integrates the density from 289 kHz to 7.6 MHz, and the row's minimum is what the same model gives for a flat 15 nV/rtHz, so the SNR row passes where the 100 kHz noise row misses: the density at 100 kHz is mostly flicker and the band is mostly white floor. kT/C of the reset is only estimated and printed apart.
 
