@@ -47,56 +47,56 @@ The blocks are one SPICE subcircuit each under `ip/`, and the top level `ip/giec
 
 ## Results
 
-Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`) of commit 14d0f68 on 26 December 2026. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. giecol_ctrl is the cell netlist of the flow's routed design. The run took 14.4 minutes on 8 cores and ended with every miss on the pending list. The datasheet (doc/datasheet.md) carries the minimum, typical and maximum of the same run. Both tables are read from that run's `build/signoff/giecol/spec/values.csv`: this one is typed from it, and `make datasheet` writes the datasheet's table and curves from it, so after a new whole run both must be rebuilt.
+Every figure below is the worst over the five corners (or over the 30 mismatch samples at tt, where the row says so) from one clean-clone CI run (`.ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`) of commit 5755814 on 26 December 2026. The OTA and the CMFB are simulated from the extraction of their layouts and every other block from its schematic with estimated wire loads, so the Netlist column reads extracted core. giecol_ctrl is the cell netlist of the flow's routed design. The run took 33.3 minutes on 8 cores, over the 30 minutes that CI aims at (note on CI time), and ended with every miss on the pending list. The datasheet (doc/datasheet.md) carries the minimum, typical and maximum of the same run. Both tables are read from that run's `build/signoff/giecol/spec/values.csv`: this one is typed from it, and `make datasheet` writes the datasheet's table and curves from it, so after a new whole run both must be rebuilt.
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| settling | at most 250 ns | 150.4 ns | fs_cold | row | extracted core | met |
+| settling | at most 250 ns | 149.6 ns | fs_cold | row | extracted core | met |
 | noise at 100 kHz | at most 15 nV/rtHz | 22.5 nV/rtHz | ff_hot | noise | extracted core | missed, out of reach |
 | phase margin | at least 60 deg | 76.8 deg | ff_hot | loop | extracted core | met |
-| output common mode | at most 20 mV | 13.9 mV | ff_hot | row | extracted core | met |
-| output offset, sigma | at most 3 mV | 0.47 mV | tt, 30 samples | offset | extracted core | met |
-| supply current | at most 1.0 mA | 0.956 mA | tt | row | extracted core | met |
-| bus against output offset | at most 1 mV | 0.33 mV | tt, sample 17 | offset | extracted core | met |
-| open-loop gain (stretch) | at least 66 dB | 50.9 dB | sf_hot | loop | extracted core | missed |
-| supply rejection (stretch) | at least 50 dB | 69.8 dB | tt, sample 20 | psrr | extracted core | met |
+| output common mode | at most 20 mV | 15.7 mV | ff_hot | row | extracted core | met |
+| output offset, sigma | at most 3 mV | 0.53 mV | tt, 30 samples | offset | extracted core | met |
+| supply current | at most 1.0 mA | 0.947 mA | tt | row | extracted core | met |
+| bus against output offset | at most 1 mV | 0.12 mV | tt, sample 4 | offset | extracted core | met |
+| open-loop gain (stretch) | at least 66 dB | 51.0 dB | sf_hot | loop | extracted core | missed |
+| supply rejection (stretch) | at least 50 dB | 64.0 dB | tt, sample 11 | psrr | extracted core | met |
 | function at tt | gain 3.96 to 4.02 | 3.967 | tt | row | extracted core | met |
 | function at every corner | gain 3.92 to 4.04 | 3.953 | sf_hot | row | extracted core | met |
 | gain margin | at least 10 dB | 15.7 dB | fs_cold | loop | extracted core | met |
 | reset-phase margin | at least 45 deg | 60.1 deg | ff_hot | loop | extracted core | met |
-| CM loop phase margin | at least 45 deg | 50.1 deg | ff_hot | loop | extracted core | met |
-| start-up | at most 10 us | 0.26 us | ff_hot | startup | extracted core | met |
-| model against transistor settling | at most 15 % | 4.1 % | tt | model | model, extracted core | met |
+| CM loop phase margin, both phases and modes | at least 45 deg | 48.8 deg | ff_hot | loop | extracted core | met |
+| start-up | at most 10 us | 0.45 us | ff_hot | startup | extracted core | met |
+| model against transistor settling | at most 15 % | 4.2 % | tt | model | model, extracted core | met |
 | logic testbench failures | 0 | 0 | once | logic | RTL in Icarus | met |
 | outputs unknown after the first reset | 0 | 0 | once | logic | RTL in Icarus | met |
 | routing and DRC violations | 0 | 0 | once | flow | OpenROAD flow | met |
 | worst slack, slow Liberty corner | at least 0 ns | 1.64 ns | once | flow | OpenROAD flow | met |
 | worst slack, fast Liberty corner | at least 0 ns | 1.85 ns | once | flow | OpenROAD flow | met |
 | OTA phase margin, drawn cell | at least 60 deg | 76.7 deg | ff_hot | ota_loop | extracted OTA | met |
-| CMFB phase margin, drawn cell | at least 45 deg | 52.7 deg | ff_hot | cmfb_loop | extracted CMFB | met |
+| CMFB phase margin, drawn cell, both phases | at least 45 deg | 52.6 deg | ff_hot | cmfb_loop | extracted CMFB | met |
 
-The noise row is locked as out of reach after three recorded attempts (note on input-referred noise). The sign-off reads each locked attempt as the name of a file and reports the row as an error for that reason (`error noise: out_of_reach of noise: there is no file attempt 1: ...`), so the pending row's reason starts with 'tool:'. The merge of the extraction writes the same netlist on every build, so the mismatch figures no longer move between builds: the offset bench on a second fresh build of this checkout (`rm -rf build/layout`, `make layout`) gave the same 61 values as that run, digit for digit. On this extraction, which keeps the kit's pre_layout default, noise reads 17.4 nV/rtHz at tt and 22.5 at ff_hot, 0.3 below the third attempt on the same extraction (note on input-referred noise). Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 51211 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
+The noise row is locked as out of reach after three recorded attempts (note on input-referred noise). The sign-off reads each locked attempt as the name of a file and reports the row as an error for that reason (`error noise: out_of_reach of noise: there is no file attempt 1: ...`), so the pending row's reason starts with 'tool:'. The merge of the extraction writes the same netlist on every build, so the mismatch figures no longer move between builds: the offset bench on a second fresh build of this checkout (`rm -rf build/layout`, `make layout`) gave the same 61 values as that run, digit for digit. The common-mode margin is the worst of the amplify and reset phases in normal and input-short modes; in the input-short amplify phase the 10 pF bus wires load the outputs, which sets the worst case at ff_hot, and normal reset reads 50.7 deg there. The mended design moved the mismatch draws with its netlist (a capacitor added to giecol_bias and one removed from giecol_cmfb). Offset sigma moved from 0.47 to 0.53 mV and the worst supply rejection from 69.8 to 64.0 dB, of which the vbp capacitor's return to vss costs about 5 dB at the two samples compared (note on the common-mode margin in reset). On this extraction, which keeps the kit's pre_layout default, noise reads 17.4 nV/rtHz at tt and 22.5 at ff_hot, 0.3 below the third attempt on the same extraction (note on input-referred noise). Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 51211 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
 
 The project's own rows from the same run:
 
 | Row | Limit | Figure | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| local shifter loop Q | at most 0.7 | 0.603 | fs_cold | mirror | extracted core | met |
+| local shifter loop Q | at most 0.7 | 0.596 | fs_cold | mirror | extracted core | met |
 | VD | 50 to 350 mV | 105.8 mV | fs_cold | dcop | extracted core | met |
 | mirror ratio at 0.275 and 0.525 V | 0.97 to 1.03 | 1.061 | fs_cold | dcop | extracted core | missed |
 | VD against VD2 | at most 30 mV | 71.6 mV | sf_hot | dcop | extracted core | missed |
-| A beta with one output at 0.275 V | at least 40 dB | 33.4 dB | sf_hot | loop | extracted core | missed |
+| A beta with one output at 0.275 V | at least 40 dB | 33.5 dB | sf_hot | loop | extracted core | missed |
 | PMOS source-to-well forward bias | at most 300 mV | 297.6 mV | ss_cold | dcop | extracted core | met |
 | tail VSD - VSDSAT | at least 0 mV | 140 mV | ss_cold | dcop | extracted core | met |
 | phase margin, input-short | at least 60 deg | 81.7 deg | ff_hot | loop | extracted core | met |
-| bus move at a pixel step, input-short | at most 1 mV | 0.098 mV | tt, sample 14 | offset | extracted core | met |
-| bus against vbp, bias-observe | at most 20 mV | 0.88 mV | ss_cold | biasobs | extracted core | met |
+| bus move at a pixel step, input-short | at most 1 mV | 0.106 mV | tt, sample 6 | offset | extracted core | met |
+| bus against vbp, bias-observe | at most 20 mV | 0.86 mV | ss_cold | biasobs | extracted core | met |
 | bus against VD, bias-observe | at most 30 mV | 5.6 mV | ss_cold | biasobs | extracted core | met |
-| vbp kick through mode changes | at most 5 mV | 1.45 mV | ss_cold | biasobs | extracted core | met |
+| vbp kick through mode changes | at most 5 mV | 0.53 mV | ss_cold | biasobs | extracted core | met |
 | reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | schematic | met |
 | summing-node leakage | at most 80 pA | 45.7 pA | ff_hot | switch | schematic | met |
-| next row after a full-scale row, 200 ns reset | at most 0.25 mV | 0.073 mV | fs_cold | memory | extracted core | met |
-| next row after a clipped row, 200 ns reset | at most 0.5 mV | 0.31 mV | ff_hot | memory | extracted core | met |
+| next row after a full-scale row, 200 ns reset | at most 0.25 mV | 0.083 mV | fs_cold | memory | extracted core | met |
+| next row after a clipped row, 200 ns reset | at most 0.5 mV | 0.26 mV | ff_hot | memory | extracted core | met |
 | model settling time | at most 250 ns | 146.4 ns | fs_cold | model | model | met |
 | model row-sample error at 250 ns | -2 to 1 % | -1.02 % | ff_hot | model | model | met |
 | model SNR over 4096 samples | at least 60.72 dB | 64.6 dB | sf_hot | model | model | met |

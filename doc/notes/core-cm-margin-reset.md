@@ -40,7 +40,19 @@ The 2 pF across XRD raised the vcmfb diode's conductance above a few MHz, which 
 - The CMFB's difference term is 2.25 and 1.05 (XMNM 45, XMNMY 21 unit fingers), XCRD is gone and XRD is 65.5 um. The layout's load rows take the odd fingers at the ends of the middle row again.
 - The loop bench injects in common mode in both phases and both modes, and cm_pm_deg is the worst of them. The drawn CMFB's bench reads the reset phase as well.
 
-On the rebuilt extraction the scratch copy read at least 48.8 deg over the five corners and the seven crossings, worst at ff_hot in the input-short amplify phase, and 51.1 deg in normal reset at ff_hot. Noise, settling, the differential margins and the mirror rows moved by less than 0.1 nV/rtHz, 1 ns, 0.1 deg and 0.001 over the five corners.
+The clean-clone CI run of commit 5755814 read cm_pm_deg at 48.8 deg at ff_hot, in the input-short amplify phase, with 50.7 deg in reset there, and 53.1 deg at tt. The drawn CMFB's bench read 52.6 deg at ff_hot, in reset. `make crossings` read 49.2 deg or more at the seven crossings, worst at ff_cold. Against the run of the landed design, noise, settling, the differential margins and the mirror rows moved by less than 0.1 nV/rtHz, 1 ns, 0.1 deg and 0.001 at each corner. Other figures that moved:
+
+| Row | Landed | Now |
+|---|---|---|
+| output common mode, worst | 13.9 mV (ff_hot) | 15.7 mV (ff_hot) |
+| supply current at tt | 0.956 mA | 0.947 mA |
+| start-up | 0.26 us | 0.45 us (ff_hot) |
+| next row after a clipped row | 0.31 mV | 0.26 mV |
+| vbp kick through mode changes | 1.45 mV | 0.53 mV |
+| output offset sigma, 30 samples | 0.47 mV | 0.53 mV |
+| supply rejection, worst of 30 samples | 69.8 dB | 64.0 dB |
+
+The capacitor added to giecol_bias and the one removed from giecol_cmfb give the kit's mismatch draws to other devices, so the offset and supply-rejection samples are new draws. About 5 dB of the supply rejection is the capacitor's return to vss, as the two samples compared above show.
 
 ## Operating point of the input-short copy
 
