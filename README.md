@@ -95,8 +95,8 @@ The project's own rows from the same run:
 | vbp kick through mode changes | at most 5 mV | 0.53 mV | ss_cold | biasobs | extracted core | met |
 | reset switch resistance | at most 500 ohm | 398 ohm | ss_cold | switch | schematic | met |
 | summing-node leakage | at most 80 pA | 45.7 pA | ff_hot | switch | schematic | met |
-| next row after a full-scale row, 200 ns reset | at most 0.25 mV | 0.083 mV | fs_cold | memory | extracted core | met |
-| next row after a clipped row, 200 ns reset | at most 0.5 mV | 0.26 mV | ff_hot | memory | extracted core | met |
+| next row after a full-scale row, 200 ns reset, next reset level present from rst rising | at most 0.25 mV | 0.083 mV | fs_cold | memory | extracted core | met |
+| next row after a clipped row, 200 ns reset, next reset level present from rst rising | at most 0.5 mV | 0.26 mV | ff_hot | memory | extracted core | met |
 | model settling time | at most 250 ns | 146.4 ns | fs_cold | model | model | met |
 | model row-sample error at 250 ns | -2 to 1 % | -1.02 % | ff_hot | model | model | met |
 | model SNR over 4096 samples | at least 60.72 dB | 64.6 dB | sf_hot | model | model | met |

@@ -87,7 +87,7 @@ The figures below come from one clean-clone CI run (`.ci/run`, which runs the wh
 | Worst slack, fast Liberty corner | at least 0 |  | 1.852 |  | ns | once | OpenROAD flow |
 <!-- end of generated table -->
 
-The noise row misses its limit at three of the five corners, worst at ff_hot, and is locked as out of reach after three recorded attempts; the open-loop gain misses its stretch target. The README's results table and the pending list give the reasons. The project's own mirror rows (mirror ratio and VD match at the skewed corners) and the loop gain with one output at 0.275 V miss as well and are listed there. The next-row rows are the memory bench's: a row ending at +0.25 V differential, and rows clipped by steps of +-0.4 and +-1 V differential, each followed by a 200 ns reset and a normal row, against the same row after a dark one. The model's settling time is held to 15 % of the transistors' at tt. Its SNR integrates the fitted density from 289 kHz to 7.6 MHz, above most of the flicker noise, and its limit is what the same model gives for a flat 15 nV/rtHz. kT/C noise of the reset is not in that figure: the model estimates it apart, because .noise cannot see a sampled circuit.
+The noise row misses its limit at three of the five corners, worst at ff_hot, and is locked as out of reach after three recorded attempts; the open-loop gain misses its stretch target. The README's results table and the pending list give the reasons. The project's own mirror rows (mirror ratio and VD match at the skewed corners) and the loop gain with one output at 0.275 V miss as well and are listed there. The next-row rows are the memory bench's: a row ending at +0.25 V differential, and rows clipped by steps of +-0.4 and +-1 V differential, each followed by a 200 ns reset and a normal row, against the same row after a dark one. In each, the next pixel's reset level is present from the rising edge of rst. A level that arrives later shortens the reset after it, as the 100 ns reset under Reset and mode timing shows. The model's settling time is held to 15 % of the transistors' at tt. Its SNR integrates the fitted density from 289 kHz to 7.6 MHz, above most of the flicker noise, and its limit is what the same model gives for a flat 15 nV/rtHz. kT/C noise of the reset is not in that figure: the model estimates it apart, because .noise cannot see a sampled circuit.
 
 ## Curves
 
