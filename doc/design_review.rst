@@ -6,7 +6,8 @@ review of the plan added four cases (C1 to C4). The first landing and the plan r
 noise were read again, which added D1 to D12. The drawn core and the plan for the
 programmable gain were read with runs, which added D13 to D25. D21, D22, D24 and D25 belong
 to the programmable gain, which is not built yet and stands on the pending list, so they
-have no row here. Runs of the repaired design added L1. The table keeps each failing case, its
+have no row here. Runs of the repaired design added L1. Of the review of the repaired design
+(D26 to D36) only D26 has a row here, and the others are not taken up yet. The table keeps each failing case, its
 severity, what the design does about it, and the run or test in this repository that
 shows it. Every bench named here is run by ``signoff run signoff/giecol.toml`` at the
 five corners unless a row says otherwise. Figures live in the README's results table.
@@ -306,6 +307,13 @@ five corners unless a row says otherwise. Figures live in the README's results t
        ss_cold with wcs passives, and the balance centred with XRD (note on the CMFB
        balance).
      - ``row`` (row ``output_common_mode``) at the five corners.
+   * - D26
+     - The locked noise row listed its three attempts as text, and signoff reads each
+       out_of_reach entry as a file of the project, so the row failed as unable to run.
+     - serious
+     - The lock names three records, one note an attempt, split out of the note on
+       input-referred noise.
+     - ``signoff run signoff/giecol.toml`` (row ``noise``).
    * - L1
      - The common-mode margin was read in the amplify phase only. Reset and input-short
        mode read 40.5 deg at ff_hot.

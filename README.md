@@ -75,7 +75,7 @@ Every figure below is the worst over the five corners (or over the 30 mismatch s
 | OTA phase margin, drawn cell | at least 60 deg | 76.7 deg | ff_hot | ota_loop | extracted OTA | met |
 | CMFB phase margin, drawn cell, both phases | at least 45 deg | 52.6 deg | ff_hot | cmfb_loop | extracted CMFB | met |
 
-The noise row is locked as out of reach after three recorded attempts (note on input-referred noise). The sign-off reads each locked attempt as the name of a file and reports the row as an error for that reason (`error noise: out_of_reach of noise: there is no file attempt 1: ...`), so the pending row's reason starts with 'tool:'. The merge of the extraction writes the same netlist on every build, so the mismatch figures no longer move between builds: the offset bench on a second fresh build of this checkout (`rm -rf build/layout`, `make layout`) gave the same 61 values as that run, digit for digit. The common-mode margin is the worst of the amplify and reset phases in normal and input-short modes; in the input-short amplify phase the 10 pF bus wires load the outputs, which sets the worst case at ff_hot, and normal reset reads 50.7 deg there. The mended design moved the mismatch draws with its netlist (a capacitor added to giecol_bias and one removed from giecol_cmfb). Offset sigma moved from 0.47 to 0.53 mV and the worst supply rejection from 69.8 to 64.0 dB, of which the vbp capacitor's return to vss costs about 5 dB at the two samples compared (note on the common-mode margin in reset). On this extraction, which keeps the kit's pre_layout default, noise reads 17.4 nV/rtHz at tt and 22.5 at ff_hot, 0.3 below the third attempt on the same extraction (note on input-referred noise). Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 51211 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
+The noise row is locked as out of reach after three recorded attempts, and the lock names the record of each (notes on input-referred noise, attempts 1 to 3). The merge of the extraction writes the same netlist on every build, so the mismatch figures no longer move between builds: the offset bench on a second fresh build of this checkout (`rm -rf build/layout`, `make layout`) gave the same 61 values as that run, digit for digit. The common-mode margin is the worst of the amplify and reset phases in normal and input-short modes; in the input-short amplify phase the 10 pF bus wires load the outputs, which sets the worst case at ff_hot, and normal reset reads 50.7 deg there. The mended design moved the mismatch draws with its netlist (a capacitor added to giecol_bias and one removed from giecol_cmfb). Offset sigma moved from 0.47 to 0.53 mV and the worst supply rejection from 69.8 to 64.0 dB, of which the vbp capacitor's return to vss costs about 5 dB at the two samples compared (note on the common-mode margin in reset). On this extraction, which keeps the kit's pre_layout default, noise reads 17.4 nV/rtHz at tt and 22.5 at ff_hot, 0.3 below the third attempt on the same extraction (note on input-referred noise). Both drawn cells pass the kit's DRC and LVS (`SIGNOFF PASS` on `signoff/giecol_ota.toml` and `signoff/giecol_cmfb.toml`, areas 51211 and 11873 um2), and our own measure of LU.b and the wide-metal spacing finds nothing in either. The flow's routing and DRC count leaves out 15 chip-level density markers that the kit's deck flags on the 95 um die of giecol_ctrl, which only the chip's fill can meet; the pending list and the note on the flow say so.
 
 The project's own rows from the same run:
 
