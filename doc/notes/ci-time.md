@@ -26,4 +26,4 @@ The clean-clone CI run on the drawn core (`.ci/run` with an empty HOME, every co
 
 The clean-clone run after the extraction, mirror and over-range repairs (commit 14d0f68, `.ci/run` with an empty HOME, with the memory bench of two-row transients at five corners added) took 863 s of wall time on 8 cores on this machine. The models configuration's spec check took 561 s of it and its three planted faults 154 s.
 
-The clean-clone run after the common-mode margin repair (commit 5755814, `.ci/run` with an empty HOME) took 1999 s of wall time and 191 min of CPU time on 8 cores, over the 30 minutes that CI aims at. The models configuration's spec check took 1322 s of it and its three planted faults 321 s. The loop bench ran 513 to 562 s a corner, the longest single runs, with two more ac analyses in its reset phase than before. The machine itself was slower than at the earlier measurements: the row bench at tt, alone on an idle machine, took 16 s against 11 s in the table above, and run side by side the same bench took 27 s on the circuit before the repair and 25 s after it.
+The clean-clone run after the common-mode margin repair (commit 5755814, `.ci/run` with an empty HOME) took 1999 s of wall time and 191 min of CPU time on 8 cores, over the 30 minutes that CI aims at. The models configuration's spec check took 1322 s of it and its three planted faults 321 s. The loop bench ran 513 to 562 s a corner, the longest single runs, with two more ac analyses in its reset phase than before. The machine itself was slower than at the earlier measurements: the row bench at tt, alone on an idle machine, took 16 s against 11 s in the table above, and run side by side the same bench took 27 s on the circuit before the repair and 25 s after it. A second clean-clone run, of commit f22c7b8 with the same circuits and benches, took 1957 s and gave the same values digit for digit.

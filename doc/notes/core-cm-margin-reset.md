@@ -32,6 +32,8 @@ Each step is a scratch copy of the loop bench's circuit on the extracted core wi
 | difference term 2.25 and 1.05 (45 and 21), 20 pF to vss; ff_hot and ff_cold | 46.3 deg (ff_hot, input-short amplify) | common-mode error -13.0 mV (fs_cold) to +17.7 mV (ff_hot) |
 | the same without XCRD; twelve corners | 48.2 deg (ff_hot, input-short amplify) | none |
 
+The scratch copy had no nodesets on the tie cells (see below), and at ss_cold its input-short copy came up in normal mode, so its twelve corners hold eleven in input-short mode; the loop bench itself read 57.7 deg at ss_cold.
+
 The 2 pF across XRD raised the vcmfb diode's conductance above a few MHz, which also lowered the feedforward's share there. Without it the margin rose by 1.8 to 2.7 deg. The capacitor on vbp goes to vss, so vbp starts with the supply through the diode's own current. The lower difference term costs about 1 dB of the common-mode loop's DC gain, and XRD at 65.5 um recentres the error.
 
 ## Fix

@@ -35,4 +35,4 @@ The noise work raised gm1 about 2.3 times and put 1.4 pF of pair gate on each su
 
 The 25 pF then showed a new fault on the row bench. The capacitors float between resets, and at the first reset of the row they started far from the outputs, so the output common mode fell by 280 mV at the reset edge and was still 28 mV high at the end of reset at tt (vocm_err_mv 23.6). Each capacitor is now held at vcm between resets by a small NMOS switch on reset_b, so every reset starts from 0.4 V. The row's vocm_err_mv at tt fell to 2.5 mV.
 
-The design keeps 25 pF a side (cap_cmim 129.1u x 129.1u). On the final design the loop bench reads reset_pm_deg of 77.4 deg at ff_hot, its worst corner (`signoff sim signoff/giecol.toml loop --corner ff_hot`), and the row bench's common mode at the end of reset stays inside its 20 mV row at every corner.
+The design keeps 25 pF a side (cap_cmim 129.1u x 129.1u). On the design of that round the loop bench read reset_pm_deg of 77.4 deg at ff_hot, its worst corner (`signoff sim signoff/giecol.toml loop --corner ff_hot`), and the row bench's common mode at the end of reset stayed inside its 20 mV row at every corner.
