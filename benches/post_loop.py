@@ -14,20 +14,22 @@ POINTS = ("balanced", "low", "high")  # loop_0 to loop_2: outputs at 0, -0.25 an
 SWING_ENDS = ("low", "high")
 
 
+def worst_margin(raw, vectors):
+    return min(loop_margins(*raw.with_scale(vector))["phase_margin"] for vector in vectors)
+
+
 def measure():
     folder = run_dir()
     raws = {point: read_raw(folder / f"loop_{index}.raw") for index, point in enumerate(POINTS)}
     reset_raw = read_raw(folder / "loop_reset.raw")
     reset = loop_margins(*reset_raw.with_scale("t_reset"))
-    reset_common = min(loop_margins(*reset_raw.with_scale(vector))["phase_margin"]
-                       for vector in ("t_cm_reset", "t_cm_reset_short"))
+    reset_common = worst_margin(reset_raw, ("t_cm_reset", "t_cm_reset_short"))
 
     # EVERY POINT
     amplify, common, short, a0, abeta = {}, {}, {}, {}, {}
     for point, raw in raws.items():
         amplify[point] = loop_margins(*raw.with_scale("t_dm"))
-        common[point] = min(loop_margins(*raw.with_scale(vector))["phase_margin"]
-                            for vector in ("t_cm", "t_cm_short"))
+        common[point] = worst_margin(raw, ("t_cm", "t_cm_short"))
         short[point] = loop_margins(*raw.with_scale("t_short"))
         a0[point] = 20 * np.log10(abs(raw.with_scale("a_ol")[1][0]))
         abeta[point] = plateau_gain(*raw.with_scale("t_dm"))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench and the loop bench at the crossings of scripts/crossings.toml and writes doc/crossings.md."""
 import argparse
-import shutil
 import subprocess
 import sys
 import tomllib
