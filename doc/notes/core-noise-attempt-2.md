@@ -1,6 +1,6 @@
 # Input-referred noise, attempt 2
 
-The noise and loop figures come from the decks described in the note on input-referred noise, section How the attempts were run.
+The noise and loop figures come from the decks described in the note on input-referred noise, section How the attempts were run. The shares in the second table are of summed amplitudes, not of power, and understate the pair (same section).
 
 | Block | Size |
 |---|---|

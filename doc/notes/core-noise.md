@@ -29,7 +29,7 @@ With the larger pair of attempt 2 the noise, loop and supply-rejection decks no 
 
 The noise and loop figures of attempt 2 and of the steps towards attempt 3 therefore come from scratch copies of those two decks (under build/, not committed) that differ in three lines: the bleed is 100 kohm in the transient (still 1 Tohm and noiseless in the small-signal analyses), the operating-point transient runs 3 us instead of 2 us, and the summing-node check allows 30 mV instead of 10 mV. They were run with `signoff sim` on a scratch configuration that points at them, one bench and one corner per run. The final design of attempt 3 reaches its operating point in the project's decks at the five corners (`op_faults = 0`), and its noise and loop figures below are from `signoff sim signoff/giecol.toml noise --corner CORNER` and `... loop --corner CORNER`; at tt they equal the scratch copies' to the printed digits.
 
-The listing was grouped per device as pair (XMPA*, XMPB*), M1, M2, output sources (XMOA*, XMOB*) and other (shifters, companions, their bias sources, cascodes, source resistors, switches, CMFB and bias). The shares are of the output noise power at 100 kHz.
+The listing was grouped per device as pair (XMPA*, XMPB*), M1, M2, output sources (XMOA*, XMOB*) and other (shifters, companions, their bias sources, cascodes, source resistors, switches, CMFB and bias). The shares in the three records were taken of summed amplitudes at 100 kHz, not of power, which understates the largest group, the pair (review item D27). They are kept as they were read and have not been recomputed here.
 
 ## Why the row at ff_hot is out of reach
 
